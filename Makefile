@@ -1,0 +1,53 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+export TMPDIR := /tmp
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
+CELLS := becat_leg becat_driver becat_reference becat_comparator
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: build
+
+build: lock netlists build/cosim/becat_ctrl_cosim.vvp build/synth/becat_ctrl.spice
+
+netlists: $(NETLISTS)
+
+# the locked limits, refreshed where the shared lock sits beside the project
+lock:
+	if [ -d ../shared/lock ]; then rsync -rl --exclude pending ../shared/lock/ .; fi
+	test -f signoff/becat.limits.toml
+
+# wake-up calibration at typical: prints the code and r50
+calibration: build
+	signoff sim signoff/becat.toml calibration --corner tt --samples 0 | tee build/calibration.log
+	grep -E '^(code|r50_ohm|code_final_us|current_ma) = |^code trace' \
+	  build/signoff/becat.sim.calibration/spec/calibration/tt/post.log
+
+test: build
+	python3 -m unittest discover -s tests -p 'test_*.py'
+	$(MAKE) ctrl-test
+
+# the whole check: unit tests, then every configuration signed off
+check: test
+	for configuration in $(CONFIGURATIONS); do \
+	  signoff run $$configuration | tee build/$$(basename $$configuration .toml).signoff.log || exit 1; \
+	done
+
+# xschem writes a cell's subcircuit parameters only when the cell sits below
+# a parent, so each cell is netlisted through a one-instance wrapper; its exit
+# status is 10 even for a whole netlist, so the written subcircuit is checked
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build/xschem/wrap $(HOME)/.xschem
+	printf 'v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\nC {%s.sym} 0 0 0 0 {name=x1}\n' $* > build/xschem/wrap/wrap_$*.sch
+	rm -f build/xschem/wrap/wrap_$*.spice
+	-cd build/xschem/wrap && xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc \
+	  --tcl 'set undo_type memory' -o . wrap_$*.sch
+	awk '/^\.subckt $* /,/^\.ends/' build/xschem/wrap/wrap_$*.spice > $@
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+-include mk/*.mk
+
+.PHONY: all build netlists lock calibration test check

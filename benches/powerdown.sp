@@ -1,0 +1,48 @@
+Becat power-down current with the clock running
+.include $ROOT/spice/becat.spice
+.include $ROOT/spice/becat_network.spice
+.include $ROOT/spice/becat_array.spice
+.include $ROOT/build/synth/becat_ctrl.spice
+
+* supply, external 400 ohm and board capacitance on zq
+vsupply vdd 0 {vdd}
+rext vdd zq 400
+cboard zq 0 5p
+
+* pad held at 0.9 V
+vpad pad 0 0.9
+
+* 10 MHz clock keeps running, pd held high, setting 15
+vclock clock_source 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
+rclock clock_source clk 50
+vpd pd_source 0 {vdd}
+rpd pd_source pd 50
+vhigh high 0 {vdd}
+rsetting4 0 setting4 1k
+rsetting3 high setting3 1k
+rsetting2 high setting2 1k
+rsetting1 high setting1 1k
+rsetting0 high setting0 1k
+
+xdut pad zq vdd 0 clk pd setting4 setting3 setting2 setting1 setting0 ready
++ code5 code4 code3 code2 code1 code0 becat
+
+* the chip's logic inputs on every output, on a supply of their own
+vchip chip 0 {vdd}
+xload_ready ready 0 0 chip chip ready_load sky130_fd_sc_hd__buf_2
+xload_code5 code5 0 0 chip chip code5_load sky130_fd_sc_hd__buf_2
+xload_code4 code4 0 0 chip chip code4_load sky130_fd_sc_hd__buf_2
+xload_code3 code3 0 0 chip chip code3_load sky130_fd_sc_hd__buf_2
+xload_code2 code2 0 0 chip chip code2_load sky130_fd_sc_hd__buf_2
+xload_code1 code1 0 0 chip chip code1_load sky130_fd_sc_hd__buf_2
+xload_code0 code0 0 0 chip chip code0_load sky130_fd_sc_hd__buf_2
+
+.control
+set num_threads=1
+save i(vsupply) i(vpad) v(clk) v(ready)
+tran 1n 2u
+set wr_singlescale
+set wr_vecnames
+wrdata powerdown.txt i(vsupply) i(vpad) v(clk) v(ready)
+.endc
+.end

@@ -1,0 +1,27 @@
+`timescale 1ns / 1ps
+
+module becat_ctrl_cosim (
+    input  logic [7:0]  inputs,
+    output logic [29:0] legs,
+    output logic [21:0] outputs
+);
+
+    // Bits are taken most significant first, in the order of the
+    // subcircuit's ports. The legs have a vector of their own because the
+    // icarus shim of d_cosim carries at most 32 bits in one port.
+    becat_ctrl ctrl (
+        .clk         (inputs[7]),
+        .pd          (inputs[6]),
+        .setting     (inputs[5:1]),
+        .decision    (inputs[0]),
+        .ready       (outputs[21]),
+        .code        (outputs[20:15]),
+        .leg         (legs),
+        .bank        (outputs[14:9]),
+        .trial       (outputs[8:3]),
+        .replica_on  (outputs[2]),
+        .reference_on(outputs[1]),
+        .compare     (outputs[0])
+    );
+
+endmodule
