@@ -90,6 +90,17 @@ class Parser:
 
 # Only the flat form that write_verilog -noattr -noexpr gives is read:
 # declarations and cell instances with named pins.
+def name_list(parser, stop):
+    """Comma-separated names up to and including stop, escapes removed."""
+    names = []
+    while parser.peek() != stop:
+        token = parser.take()
+        if token != ",":
+            names.append(token[1:] if token.startswith("\\") else token)
+    parser.take(stop)
+    return names
+
+
 def parse_module(text, top):
     parser = Parser(tokenize(text))
     while parser.position < len(parser.tokens):
@@ -99,12 +110,7 @@ def parse_module(text, top):
         raise NetlistError(f"module {top} not found")
     parser.take(top)
     parser.take("(")
-    order = []
-    while parser.peek() != ")":
-        token = parser.take()
-        if token != ",":
-            order.append(token[1:] if token.startswith("\\") else token)
-    parser.take(")")
+    order = name_list(parser, ")")
     parser.take(";")
 
     ports, instances = {}, []
@@ -121,12 +127,7 @@ def parse_module(text, top):
                 lsb = int(parser.take())
                 parser.take("]")
                 width = (msb, lsb)
-            names = []
-            while parser.peek() != ";":
-                token = parser.take()
-                if token != ",":
-                    names.append(token[1:] if token.startswith("\\") else token)
-            parser.take(";")
+            names = name_list(parser, ";")
             if keyword != "wire":
                 for name in names:
                     ports[name] = (keyword, width)
