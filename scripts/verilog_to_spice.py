@@ -88,8 +88,6 @@ class Parser:
         return (name, None)
 
 
-# Only the flat form that write_verilog -noattr -noexpr gives is read:
-# declarations and cell instances with named pins.
 def name_list(parser, stop):
     """Comma-separated names up to and including stop, escapes removed."""
     names = []
@@ -101,6 +99,8 @@ def name_list(parser, stop):
     return names
 
 
+# Only the flat form that write_verilog -noattr -noexpr gives is read:
+# declarations and cell instances with named pins.
 def parse_module(text, top):
     parser = Parser(tokenize(text))
     while parser.position < len(parser.tokens):
