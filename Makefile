@@ -11,14 +11,18 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: build
 
-build: lock netlists build/cosim/becat_ctrl_cosim.vvp build/synth/becat_ctrl.spice
+build: netlists build/cosim/becat_ctrl_cosim.vvp build/synth/becat_ctrl.spice
 
 netlists: $(NETLISTS)
 
-# the locked limits, refreshed where the shared lock sits beside the project
+# committed copies of the locked limits, refreshed by hand
+# This stays out of the build, so CI never reads ../shared and signoff's lock
+# check compares the committed copies.
 lock:
-	if [ -d ../shared/lock ]; then rsync -rl --exclude pending ../shared/lock/ .; fi
+	@test -d ../shared/lock || { echo "lock: no ../shared/lock beside the project"; exit 1; }
+	rsync -rl --exclude pending ../shared/lock/ .
 	test -f signoff/becat.limits.toml
+	test -f signoff/becat_array.limits.toml
 
 # wake-up calibration at typical: prints the code and r50
 calibration: build

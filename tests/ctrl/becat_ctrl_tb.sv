@@ -26,6 +26,7 @@ module becat_ctrl_tb;
 
     logic [5:0] target = 6'd0;
     logic [5:0] targets [10] = '{6'd0, 6'd1, 6'd27, 6'd62, 6'd63, 6'd13, 6'd21, 6'd32, 6'd31, 6'd42};
+    real        release_delays [2] = '{0.1 * PERIOD, 0.4 * PERIOD};
     int         compare_pulses = 0;
     int         late_compares = 0;
     realtime    last_fall = 0.0;
@@ -99,45 +100,74 @@ module becat_ctrl_tb;
               {what, ": outputs not all low"});
     endtask
 
-    // pd is released halfway through the low phase
-    task automatic release_pd;
-        @(negedge clk);
-        #(PERIOD / 4);
+    // pd released in the low or the high phase of clk, delay after that
+    // phase's opening edge
+    task automatic release_pd(input bit clock_high = 1'b0, input real delay = PERIOD / 4);
+        if (clock_high)
+            @(posedge clk);
+        else
+            @(negedge clk);
+        #(delay);
         pd = 1'b0;
     endtask
 
-    task automatic calibrate(input logic [5:0] code_target, input logic [4:0] new_setting);
+    // pd falling with clk high
+    // The input clock gate opens while clk is high, so pd's fall is also a
+    // rising edge of the gated clock, at the instant the synchroniser leaves
+    // reset. The RTL counts it and every step comes one clk edge early: ready
+    // rises on the 11th rising clk edge after pd falls, against the 12th with
+    // clk low. In the kit cells it is a reset recovery race, so the netlist
+    // may take either count, but every step must follow the one it took.
+    task automatic calibrate(input logic [5:0] code_target, input logic [4:0] new_setting,
+                             input bit clock_high = 1'b0, input real delay = PERIOD / 4);
         logic [5:0] expected;
+        int early;
+        int step_edge;
         target = code_target;
         compare_pulses = 0;
         late_compares = 0;
-        release_pd();
+        early = clock_high ? 1 : 0;
+        release_pd(clock_high, delay);
 
         for (int edge_count = 1; edge_count <= 14; edge_count++) begin
             @(posedge clk);
-            if (edge_count == 7)
+            // the same step as edge_count of a release with clk low
+            step_edge = edge_count + early;
+            if (step_edge == 7)
                 setting = new_setting;
             #(SETTLE);
+`ifdef GATE_LEVEL
+            // the wake step shows which count the netlist took
+            if (clock_high && edge_count == 2) begin
+                early = reference_on ? 1 : 0;
+                step_edge = edge_count + early;
+            end
+`endif
             check_known($sformatf("edge %0d", edge_count));
-            check(ready == (edge_count >= 12), $sformatf("ready after edge %0d", edge_count));
-            check(reference_on == (edge_count >= 3 && edge_count < 12),
+            check(ready == (step_edge >= 12),
+                  $sformatf("ready after edge %0d, pd fell with clk %s", edge_count,
+                            clock_high ? "high" : "low"));
+            check(reference_on == (step_edge >= 3 && step_edge < 12),
                   $sformatf("reference_on after edge %0d", edge_count));
             check(replica_on == reference_on, "replica_on differs from reference_on");
             check(trial == (reference_on ? code : 6'd0), "trial does not follow code");
             check(bank == (ready ? code : 6'd0), "bank does not follow ready");
-            if (edge_count >= 3 && edge_count <= 6)
+            if (step_edge >= 3 && step_edge <= 6)
                 check(code == 6'b100000, $sformatf("wake trial after edge %0d", edge_count));
-            if (edge_count >= 7 && edge_count <= 11) begin
+            if (step_edge >= 7 && step_edge <= 11) begin
                 // bits decided so far, next bit on trial
-                int decided = edge_count - 6;
+                int decided = step_edge - 6;
                 expected = (target >> (6 - decided)) << (6 - decided);
                 expected[5 - decided] = 1'b1;
                 check(code == expected, $sformatf("search trial after edge %0d", edge_count));
             end
-            if (edge_count < 12)
+            if (step_edge < 12)
                 check(leg == '0, "legs on before ready");
         end
 
+        if (clock_high)
+            $display("pd fell %0.0f ns into the clk high phase: ready on rising clk edge %0d",
+                     delay, 12 - early);
         check(code == target, $sformatf("final code %0d for target %0d", code, target));
         check(leg == thermometer(setting), "legs after ready");
         check(compare_pulses == 9, $sformatf("%0d comparator pulses", compare_pulses));
@@ -207,9 +237,19 @@ module becat_ctrl_tb;
         // a full calibration after the aborts
         calibrate(6'd45, 5'd31);
         check(leg == thermometer(5'd30), "setting 31 taken as 30");
-        power_down("final power-down");
+        power_down("power-down after the aborts");
+        #(2 * PERIOD);
 
-        if (errors == 0 && checks > 1000 && calibrations == 12) begin
+        // pd falling early and late in each clk phase
+        foreach (release_delays[index]) begin
+            for (int high = 0; high < 2; high++) begin
+                calibrate(targets[index + 2], 5'd15, high[0], release_delays[index]);
+                power_down($sformatf("pd after the release with clk %s", high ? "high" : "low"));
+                #(2 * PERIOD);
+            end
+        end
+
+        if (errors == 0 && checks > 1000 && calibrations == 16) begin
             $display("becat_ctrl test passed: %0d checks, %0d calibrations", checks, calibrations);
             $finish;
         end
