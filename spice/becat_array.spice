@@ -1,163 +1,252 @@
 .subckt becat_array pad zq base leg29 leg28 leg27 leg26 leg25 leg24 leg23 leg22 leg21 leg20 leg19 leg18 leg17 leg16 leg15 leg14 leg13 leg12 leg11 leg10 leg9 leg8 leg7 leg6 leg5 leg4 leg3 leg2 leg1 leg0
-+ bank5 bank4 bank3 bank2 bank1 bank0 replica trial5 trial4 trial3 trial2 trial1 trial0 vdd vss
++ bank5 bank4 bank3 bank2 bank1 bank0 replica trial5 trial4 trial3 trial2 trial1 trial0 vdd vss vss_replica
 
-* lengths fitted at tt with the pad at 0.9 V; poly W = 2 um, switches in
-* 0.42 um fingers, switch share 5.6% (bank) to 8.6% (leg 0)
-.param base_length = 54.206
-.param bank_length = 242.608
+* segment lengths fitted at tt, pad at 0.9 V, poly W = 2 um, every
+* switch finger 2 um, switch share 4.1 to 5.4% at tt; no segment under
+* 50 um, so contact heads stay a small and equal share in main network
+* and replica
+.param base_length = 58.460
+* base unit 1528.2 ohm
+.param bank_length = 55.274
+* bank unit 1449.3 ohm, 4 LSB
+.param half_length = 112.163
+* half-LSB element 11594 ohm, 4 segments
+.param replica_leg_length = 133.483
+* replica leg element 6933 ohm, 2 segments
+* leg n: (65-n)(64-n) ohm; leg 29 as two elements of 2520 ohm
+.param leg0_length = 160.180
+.param leg1_length = 155.013
+.param leg2_length = 149.927
+.param leg3_length = 144.921
+.param leg4_length = 141.287
+.param leg5_length = 136.443
+.param leg6_length = 131.680
+.param leg7_length = 126.998
+.param leg8_length = 123.317
+.param leg9_length = 118.797
+.param leg10_length = 114.357
+.param leg11_length = 109.997
+.param leg12_length = 106.409
+.param leg13_length = 102.212
+.param leg14_length = 98.094
+.param leg15_length = 94.057
+.param leg16_length = 90.639
+.param leg17_length = 86.764
+.param leg18_length = 83.400
+.param leg19_length = 79.686
+.param leg20_length = 76.405
+.param leg21_length = 72.853
+.param leg22_length = 69.675
+.param leg23_length = 66.284
+.param leg24_length = 63.222
+.param leg25_length = 59.993
+.param leg26_length = 57.057
+.param leg27_length = 54.174
+.param leg28_length = 51.348
+.param leg29_length = 97.420
 
-* base leg: 16 units of 1446 ohm, 11.07 mS, 1740 um2 of poly
-xbase0 pad base vdd vss becat_leg length={base_length} fingers=56
-xbase1 pad base vdd vss becat_leg length={base_length} fingers=56
-xbase2 pad base vdd vss becat_leg length={base_length} fingers=56
-xbase3 pad base vdd vss becat_leg length={base_length} fingers=56
-xbase4 pad base vdd vss becat_leg length={base_length} fingers=56
-xbase5 pad base vdd vss becat_leg length={base_length} fingers=56
-xbase6 pad base vdd vss becat_leg length={base_length} fingers=56
-xbase7 pad base vdd vss becat_leg length={base_length} fingers=56
-xbase8 pad base vdd vss becat_leg length={base_length} fingers=56
-xbase9 pad base vdd vss becat_leg length={base_length} fingers=56
-xbase10 pad base vdd vss becat_leg length={base_length} fingers=56
-xbase11 pad base vdd vss becat_leg length={base_length} fingers=56
-xbase12 pad base vdd vss becat_leg length={base_length} fingers=56
-xbase13 pad base vdd vss becat_leg length={base_length} fingers=56
-xbase14 pad base vdd vss becat_leg length={base_length} fingers=56
-xbase15 pad base vdd vss becat_leg length={base_length} fingers=56
+* base: 16 units, 10.47 mS, 1871 um2 of poly
+xbase0 pad base vdd vss vss becat_leg length={base_length} fingers=12
+xbase1 pad base vdd vss vss becat_leg length={base_length} fingers=12
+xbase2 pad base vdd vss vss becat_leg length={base_length} fingers=12
+xbase3 pad base vdd vss vss becat_leg length={base_length} fingers=12
+xbase4 pad base vdd vss vss becat_leg length={base_length} fingers=12
+xbase5 pad base vdd vss vss becat_leg length={base_length} fingers=12
+xbase6 pad base vdd vss vss becat_leg length={base_length} fingers=12
+xbase7 pad base vdd vss vss becat_leg length={base_length} fingers=12
+xbase8 pad base vdd vss vss becat_leg length={base_length} fingers=12
+xbase9 pad base vdd vss vss becat_leg length={base_length} fingers=12
+xbase10 pad base vdd vss vss becat_leg length={base_length} fingers=12
+xbase11 pad base vdd vss vss becat_leg length={base_length} fingers=12
+xbase12 pad base vdd vss vss becat_leg length={base_length} fingers=12
+xbase13 pad base vdd vss vss becat_leg length={base_length} fingers=12
+xbase14 pad base vdd vss vss becat_leg length={base_length} fingers=12
+xbase15 pad base vdd vss vss becat_leg length={base_length} fingers=12
 
-* half-LSB element, on with the base leg
-xhalf pad base vdd vss becat_leg length={2*bank_length} fingers=8
+* half-LSB element: 0.086 mS, 897 um2, on with the base
+xhalf_segment0 pad half_1 sky130_fd_pr__res_generic_po w=2 l={half_length}
+xhalf_segment1 half_1 half_2 sky130_fd_pr__res_generic_po w=2 l={half_length}
+xhalf_segment2 half_2 half_3 sky130_fd_pr__res_generic_po w=2 l={half_length}
+xhalf half_3 base vdd vss vss becat_leg length={half_length} fingers=2
 
-* thermometer legs, R = (65-n)(64-n)
-xleg0 pad leg0 vdd vss becat_leg length=153.334 fingers=16
-xleg1 pad leg1 vdd vss becat_leg length=148.156 fingers=16
-xleg2 pad leg2 vdd vss becat_leg length=143.058 fingers=16
-xleg3 pad leg3 vdd vss becat_leg length=142.988 fingers=24
-xleg4 pad leg4 vdd vss becat_leg length=138.061 fingers=24
-xleg5 pad leg5 vdd vss becat_leg length=133.213 fingers=24
-xleg6 pad leg6 vdd vss becat_leg length=128.445 fingers=24
-xleg7 pad leg7 vdd vss becat_leg length=123.758 fingers=24
-xleg8 pad leg8 vdd vss becat_leg length=119.150 fingers=24
-xleg9 pad leg9 vdd vss becat_leg length=114.623 fingers=24
-xleg10 pad leg10 vdd vss becat_leg length=110.176 fingers=24
-xleg11 pad leg11 vdd vss becat_leg length=105.809 fingers=24
-xleg12 pad leg12 vdd vss becat_leg length=101.522 fingers=24
-xleg13 pad leg13 vdd vss becat_leg length=99.788 fingers=32
-xleg14 pad leg14 vdd vss becat_leg length=95.667 fingers=32
-xleg15 pad leg15 vdd vss becat_leg length=91.388 fingers=31
-xleg16 pad leg16 vdd vss becat_leg length=87.665 fingers=32
-xleg17 pad leg17 vdd vss becat_leg length=84.220 fingers=34
-xleg18 pad leg18 vdd vss becat_leg length=80.620 fingers=35
-xleg19 pad leg19 vdd vss becat_leg length=77.267 fingers=37
-xleg20 pad leg20 vdd vss becat_leg length=73.798 fingers=38
-xleg21 pad leg21 vdd vss becat_leg length=70.553 fingers=40
-xleg22 pad leg22 vdd vss becat_leg length=67.358 fingers=42
-xleg23 pad leg23 vdd vss becat_leg length=64.219 fingers=44
-xleg24 pad leg24 vdd vss becat_leg length=61.139 fingers=46
-xleg25 pad leg25 vdd vss becat_leg length=58.221 fingers=49
-xleg26 pad leg26 vdd vss becat_leg length=55.258 fingers=51
-xleg27 pad leg27 vdd vss becat_leg length=52.444 fingers=54
-xleg28 pad leg28 vdd vss becat_leg length=49.684 fingers=57
-xleg29 pad leg29 vdd vss becat_leg length=46.981 fingers=60
+* thermometer legs: 0.24 to 0.79 mS each, legs 0 to 14 4.62 mS,
+* 6240 um2 in all
+xleg0 pad leg0 vdd vss vss becat_leg length={leg0_length} fingers=5
+xleg1 pad leg1 vdd vss vss becat_leg length={leg1_length} fingers=5
+xleg2 pad leg2 vdd vss vss becat_leg length={leg2_length} fingers=5
+xleg3 pad leg3 vdd vss vss becat_leg length={leg3_length} fingers=5
+xleg4 pad leg4 vdd vss vss becat_leg length={leg4_length} fingers=6
+xleg5 pad leg5 vdd vss vss becat_leg length={leg5_length} fingers=6
+xleg6 pad leg6 vdd vss vss becat_leg length={leg6_length} fingers=6
+xleg7 pad leg7 vdd vss vss becat_leg length={leg7_length} fingers=6
+xleg8 pad leg8 vdd vss vss becat_leg length={leg8_length} fingers=7
+xleg9 pad leg9 vdd vss vss becat_leg length={leg9_length} fingers=7
+xleg10 pad leg10 vdd vss vss becat_leg length={leg10_length} fingers=7
+xleg11 pad leg11 vdd vss vss becat_leg length={leg11_length} fingers=7
+xleg12 pad leg12 vdd vss vss becat_leg length={leg12_length} fingers=8
+xleg13 pad leg13 vdd vss vss becat_leg length={leg13_length} fingers=8
+xleg14 pad leg14 vdd vss vss becat_leg length={leg14_length} fingers=8
+xleg15 pad leg15 vdd vss vss becat_leg length={leg15_length} fingers=8
+xleg16 pad leg16 vdd vss vss becat_leg length={leg16_length} fingers=9
+xleg17 pad leg17 vdd vss vss becat_leg length={leg17_length} fingers=9
+xleg18 pad leg18 vdd vss vss becat_leg length={leg18_length} fingers=10
+xleg19 pad leg19 vdd vss vss becat_leg length={leg19_length} fingers=10
+xleg20 pad leg20 vdd vss vss becat_leg length={leg20_length} fingers=11
+xleg21 pad leg21 vdd vss vss becat_leg length={leg21_length} fingers=11
+xleg22 pad leg22 vdd vss vss becat_leg length={leg22_length} fingers=12
+xleg23 pad leg23 vdd vss vss becat_leg length={leg23_length} fingers=12
+xleg24 pad leg24 vdd vss vss becat_leg length={leg24_length} fingers=13
+xleg25 pad leg25 vdd vss vss becat_leg length={leg25_length} fingers=13
+xleg26 pad leg26 vdd vss vss becat_leg length={leg26_length} fingers=14
+xleg27 pad leg27 vdd vss vss becat_leg length={leg27_length} fingers=15
+xleg28 pad leg28 vdd vss vss becat_leg length={leg28_length} fingers=16
+* leg 29 split in two, so no segment is under 50 um
+xleg29_0 pad leg29 vdd vss vss becat_leg length={leg29_length} fingers=9
+xleg29_1 pad leg29 vdd vss vss becat_leg length={leg29_length} fingers=9
 
-* main bank: 63 units of one LSB (0.157 mS)
-xbank0_0 pad bank0 vdd vss becat_leg length={bank_length} fingers=16
-xbank1_0 pad bank1 vdd vss becat_leg length={bank_length} fingers=16
-xbank1_1 pad bank1 vdd vss becat_leg length={bank_length} fingers=16
-xbank2_0 pad bank2 vdd vss becat_leg length={bank_length} fingers=16
-xbank2_1 pad bank2 vdd vss becat_leg length={bank_length} fingers=16
-xbank2_2 pad bank2 vdd vss becat_leg length={bank_length} fingers=16
-xbank2_3 pad bank2 vdd vss becat_leg length={bank_length} fingers=16
-xbank3_0 pad bank3 vdd vss becat_leg length={bank_length} fingers=16
-xbank3_1 pad bank3 vdd vss becat_leg length={bank_length} fingers=16
-xbank3_2 pad bank3 vdd vss becat_leg length={bank_length} fingers=16
-xbank3_3 pad bank3 vdd vss becat_leg length={bank_length} fingers=16
-xbank3_4 pad bank3 vdd vss becat_leg length={bank_length} fingers=16
-xbank3_5 pad bank3 vdd vss becat_leg length={bank_length} fingers=16
-xbank3_6 pad bank3 vdd vss becat_leg length={bank_length} fingers=16
-xbank3_7 pad bank3 vdd vss becat_leg length={bank_length} fingers=16
-xbank4_0 pad bank4 vdd vss becat_leg length={bank_length} fingers=16
-xbank4_1 pad bank4 vdd vss becat_leg length={bank_length} fingers=16
-xbank4_2 pad bank4 vdd vss becat_leg length={bank_length} fingers=16
-xbank4_3 pad bank4 vdd vss becat_leg length={bank_length} fingers=16
-xbank4_4 pad bank4 vdd vss becat_leg length={bank_length} fingers=16
-xbank4_5 pad bank4 vdd vss becat_leg length={bank_length} fingers=16
-xbank4_6 pad bank4 vdd vss becat_leg length={bank_length} fingers=16
-xbank4_7 pad bank4 vdd vss becat_leg length={bank_length} fingers=16
-xbank4_8 pad bank4 vdd vss becat_leg length={bank_length} fingers=16
-xbank4_9 pad bank4 vdd vss becat_leg length={bank_length} fingers=16
-xbank4_10 pad bank4 vdd vss becat_leg length={bank_length} fingers=16
-xbank4_11 pad bank4 vdd vss becat_leg length={bank_length} fingers=16
-xbank4_12 pad bank4 vdd vss becat_leg length={bank_length} fingers=16
-xbank4_13 pad bank4 vdd vss becat_leg length={bank_length} fingers=16
-xbank4_14 pad bank4 vdd vss becat_leg length={bank_length} fingers=16
-xbank4_15 pad bank4 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_0 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_1 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_2 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_3 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_4 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_5 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_6 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_7 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_8 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_9 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_10 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_11 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_12 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_13 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_14 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_15 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_16 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_17 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_18 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_19 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_20 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_21 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_22 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_23 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_24 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_25 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_26 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_27 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_28 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_29 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_30 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
-xbank5_31 pad bank5 vdd vss becat_leg length={bank_length} fingers=16
+* main bank: LSB 0.1725 mS, 10.9 mS full scale, 2322 um2
+xbank5_0 pad bank5 vdd vss vss becat_leg length={bank_length} fingers=12
+xbank5_1 pad bank5 vdd vss vss becat_leg length={bank_length} fingers=12
+xbank5_2 pad bank5 vdd vss vss becat_leg length={bank_length} fingers=12
+xbank5_3 pad bank5 vdd vss vss becat_leg length={bank_length} fingers=12
+xbank5_4 pad bank5 vdd vss vss becat_leg length={bank_length} fingers=12
+xbank5_5 pad bank5 vdd vss vss becat_leg length={bank_length} fingers=12
+xbank5_6 pad bank5 vdd vss vss becat_leg length={bank_length} fingers=12
+xbank5_7 pad bank5 vdd vss vss becat_leg length={bank_length} fingers=12
+xbank4_0 pad bank4 vdd vss vss becat_leg length={bank_length} fingers=12
+xbank4_1 pad bank4 vdd vss vss becat_leg length={bank_length} fingers=12
+xbank4_2 pad bank4 vdd vss vss becat_leg length={bank_length} fingers=12
+xbank4_3 pad bank4 vdd vss vss becat_leg length={bank_length} fingers=12
+xbank3_0 pad bank3 vdd vss vss becat_leg length={bank_length} fingers=12
+xbank3_1 pad bank3 vdd vss vss becat_leg length={bank_length} fingers=12
+xbank2_0 pad bank2 vdd vss vss becat_leg length={bank_length} fingers=12
+* bits 1 and 0 as bank units in series, fingers cut in proportion
+xbank1_0_segment0 pad bank1_1 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xbank1_0 bank1_1 bank1 vdd vss vss becat_leg length={bank_length} fingers=6
+xbank0_0_segment0 pad bank0_1 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xbank0_0_segment1 bank0_1 bank0_2 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xbank0_0_segment2 bank0_2 bank0_3 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xbank0_0 bank0_3 bank0 vdd vss vss becat_leg length={bank_length} fingers=3
 
-* replica of the 50 ohm setting at 8x impedance
-xreplica_base0 zq replica vdd vss becat_leg length={base_length} fingers=56
-xreplica_base1 zq replica vdd vss becat_leg length={base_length} fingers=56
-xreplica_leg0 zq replica vdd vss becat_leg length={8*153.334} fingers=2
-xreplica_leg1 zq replica vdd vss becat_leg length={8*148.156} fingers=2
-xreplica_leg2 zq replica vdd vss becat_leg length={8*143.058} fingers=2
-xreplica_leg3 zq replica vdd vss becat_leg length={8*142.988} fingers=3
-xreplica_leg4 zq replica vdd vss becat_leg length={8*138.061} fingers=3
-xreplica_leg5 zq replica vdd vss becat_leg length={8*133.213} fingers=3
-xreplica_leg6 zq replica vdd vss becat_leg length={8*128.445} fingers=3
-xreplica_leg7 zq replica vdd vss becat_leg length={8*123.758} fingers=3
-xreplica_leg8 zq replica vdd vss becat_leg length={8*119.150} fingers=3
-xreplica_leg9 zq replica vdd vss becat_leg length={8*114.623} fingers=3
-xreplica_leg10 zq replica vdd vss becat_leg length={8*110.176} fingers=3
-xreplica_leg11 zq replica vdd vss becat_leg length={8*105.809} fingers=3
-xreplica_leg12 zq replica vdd vss becat_leg length={8*101.522} fingers=3
-xreplica_leg13 zq replica vdd vss becat_leg length={8*99.788} fingers=4
-xreplica_leg14 zq replica vdd vss becat_leg length={8*95.667} fingers=4
+* replica of the 50 ohm setting at 8x impedance, sources on vss_replica
+* replica base: 18 base units as 6 strings of 3, 1.309 mS, 2105 um2
+xreplica_base0_segment0 zq replica_base0_1 sky130_fd_pr__res_generic_po w=2 l={base_length}
+xreplica_base0_segment1 replica_base0_1 replica_base0_2 sky130_fd_pr__res_generic_po w=2 l={base_length}
+xreplica_base0 replica_base0_2 replica vdd vss_replica vss becat_leg length={base_length} fingers=4
+xreplica_base1_segment0 zq replica_base1_1 sky130_fd_pr__res_generic_po w=2 l={base_length}
+xreplica_base1_segment1 replica_base1_1 replica_base1_2 sky130_fd_pr__res_generic_po w=2 l={base_length}
+xreplica_base1 replica_base1_2 replica vdd vss_replica vss becat_leg length={base_length} fingers=4
+xreplica_base2_segment0 zq replica_base2_1 sky130_fd_pr__res_generic_po w=2 l={base_length}
+xreplica_base2_segment1 replica_base2_1 replica_base2_2 sky130_fd_pr__res_generic_po w=2 l={base_length}
+xreplica_base2 replica_base2_2 replica vdd vss_replica vss becat_leg length={base_length} fingers=4
+xreplica_base3_segment0 zq replica_base3_1 sky130_fd_pr__res_generic_po w=2 l={base_length}
+xreplica_base3_segment1 replica_base3_1 replica_base3_2 sky130_fd_pr__res_generic_po w=2 l={base_length}
+xreplica_base3 replica_base3_2 replica vdd vss_replica vss becat_leg length={base_length} fingers=4
+xreplica_base4_segment0 zq replica_base4_1 sky130_fd_pr__res_generic_po w=2 l={base_length}
+xreplica_base4_segment1 replica_base4_1 replica_base4_2 sky130_fd_pr__res_generic_po w=2 l={base_length}
+xreplica_base4 replica_base4_2 replica vdd vss_replica vss becat_leg length={base_length} fingers=4
+xreplica_base5_segment0 zq replica_base5_1 sky130_fd_pr__res_generic_po w=2 l={base_length}
+xreplica_base5_segment1 replica_base5_1 replica_base5_2 sky130_fd_pr__res_generic_po w=2 l={base_length}
+xreplica_base5 replica_base5_2 replica vdd vss_replica vss becat_leg length={base_length} fingers=4
 
-* replica bank: bits 0 to 2 as series units behind one stack
-xtrial0 zq trial0 vdd vss becat_leg length={8*bank_length} fingers=2
-xtrial1 zq trial1 vdd vss becat_leg length={4*bank_length} fingers=4
-xtrial2 zq trial2 vdd vss becat_leg length={2*bank_length} fingers=8
-xtrial3_0 zq trial3 vdd vss becat_leg length={bank_length} fingers=16
-xtrial4_0 zq trial4 vdd vss becat_leg length={bank_length} fingers=16
-xtrial4_1 zq trial4 vdd vss becat_leg length={bank_length} fingers=16
-xtrial5_0 zq trial5 vdd vss becat_leg length={bank_length} fingers=16
-xtrial5_1 zq trial5 vdd vss becat_leg length={bank_length} fingers=16
-xtrial5_2 zq trial5 vdd vss becat_leg length={bank_length} fingers=16
-xtrial5_3 zq trial5 vdd vss becat_leg length={bank_length} fingers=16
+* replica legs: legs 0 to 14 over 8 as 4 equal elements, 0.577 mS,
+* 2136 um2
+xreplica_leg0_segment0 zq replica_leg0_1 sky130_fd_pr__res_generic_po w=2 l={replica_leg_length}
+xreplica_leg0 replica_leg0_1 replica vdd vss_replica vss becat_leg length={replica_leg_length} fingers=3
+xreplica_leg1_segment0 zq replica_leg1_1 sky130_fd_pr__res_generic_po w=2 l={replica_leg_length}
+xreplica_leg1 replica_leg1_1 replica vdd vss_replica vss becat_leg length={replica_leg_length} fingers=3
+xreplica_leg2_segment0 zq replica_leg2_1 sky130_fd_pr__res_generic_po w=2 l={replica_leg_length}
+xreplica_leg2 replica_leg2_1 replica vdd vss_replica vss becat_leg length={replica_leg_length} fingers=3
+xreplica_leg3_segment0 zq replica_leg3_1 sky130_fd_pr__res_generic_po w=2 l={replica_leg_length}
+xreplica_leg3 replica_leg3_1 replica vdd vss_replica vss becat_leg length={replica_leg_length} fingers=3
 
-* wire and poly-to-substrate load estimates, half of each network's poly
-* (about 0.1 fF/um2) lumped at its top node; removed once the array is drawn
-cwire_pad pad vss 2p
-cwire_zq zq vss 2p
+* replica bank: main bank over 8, 1.36 mS, 9286 um2; one LSB
+* string is 4 bank units behind 3 fingers
+xtrial5_0_segment0 zq trial5_0_1 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial5_0_segment1 trial5_0_1 trial5_0_2 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial5_0_segment2 trial5_0_2 trial5_0_3 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial5_0 trial5_0_3 trial5 vdd vss_replica vss becat_leg length={bank_length} fingers=3
+xtrial5_1_segment0 zq trial5_1_1 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial5_1_segment1 trial5_1_1 trial5_1_2 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial5_1_segment2 trial5_1_2 trial5_1_3 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial5_1 trial5_1_3 trial5 vdd vss_replica vss becat_leg length={bank_length} fingers=3
+xtrial5_2_segment0 zq trial5_2_1 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial5_2_segment1 trial5_2_1 trial5_2_2 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial5_2_segment2 trial5_2_2 trial5_2_3 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial5_2 trial5_2_3 trial5 vdd vss_replica vss becat_leg length={bank_length} fingers=3
+xtrial5_3_segment0 zq trial5_3_1 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial5_3_segment1 trial5_3_1 trial5_3_2 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial5_3_segment2 trial5_3_2 trial5_3_3 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial5_3 trial5_3_3 trial5 vdd vss_replica vss becat_leg length={bank_length} fingers=3
+xtrial4_0_segment0 zq trial4_0_1 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial4_0_segment1 trial4_0_1 trial4_0_2 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial4_0_segment2 trial4_0_2 trial4_0_3 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial4_0 trial4_0_3 trial4 vdd vss_replica vss becat_leg length={bank_length} fingers=3
+xtrial4_1_segment0 zq trial4_1_1 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial4_1_segment1 trial4_1_1 trial4_1_2 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial4_1_segment2 trial4_1_2 trial4_1_3 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial4_1 trial4_1_3 trial4 vdd vss_replica vss becat_leg length={bank_length} fingers=3
+xtrial3_0_segment0 zq trial3_0_1 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial3_0_segment1 trial3_0_1 trial3_0_2 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial3_0_segment2 trial3_0_2 trial3_0_3 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial3_0 trial3_0_3 trial3 vdd vss_replica vss becat_leg length={bank_length} fingers=3
+* bits 2 to 0: one chain behind one stack, since a stack at the top of a
+* series chain loses its overdrive; 2 and 1 fingers are the fewest whole ones
+xtrial2_0_segment0 zq trial2_0_1 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial2_0_segment1 trial2_0_1 trial2_0_2 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial2_0_segment2 trial2_0_2 trial2_0_3 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial2_0_segment3 trial2_0_3 trial2_0_4 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial2_0_segment4 trial2_0_4 trial2_0_5 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial2_0_segment5 trial2_0_5 trial2_0_6 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial2_0_segment6 trial2_0_6 trial2_0_7 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial2_0 trial2_0_7 trial2 vdd vss_replica vss becat_leg length={bank_length} fingers=2
+xtrial1_0_segment0 zq trial1_0_1 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial1_0_segment1 trial1_0_1 trial1_0_2 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial1_0_segment2 trial1_0_2 trial1_0_3 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial1_0_segment3 trial1_0_3 trial1_0_4 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial1_0_segment4 trial1_0_4 trial1_0_5 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial1_0_segment5 trial1_0_5 trial1_0_6 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial1_0_segment6 trial1_0_6 trial1_0_7 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial1_0_segment7 trial1_0_7 trial1_0_8 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial1_0_segment8 trial1_0_8 trial1_0_9 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial1_0_segment9 trial1_0_9 trial1_0_10 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial1_0_segment10 trial1_0_10 trial1_0_11 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial1_0_segment11 trial1_0_11 trial1_0_12 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial1_0_segment12 trial1_0_12 trial1_0_13 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial1_0_segment13 trial1_0_13 trial1_0_14 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial1_0_segment14 trial1_0_14 trial1_0_15 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial1_0 trial1_0_15 trial1 vdd vss_replica vss becat_leg length={bank_length} fingers=1
+xtrial0_0_segment0 zq trial0_0_1 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment1 trial0_0_1 trial0_0_2 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment2 trial0_0_2 trial0_0_3 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment3 trial0_0_3 trial0_0_4 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment4 trial0_0_4 trial0_0_5 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment5 trial0_0_5 trial0_0_6 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment6 trial0_0_6 trial0_0_7 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment7 trial0_0_7 trial0_0_8 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment8 trial0_0_8 trial0_0_9 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment9 trial0_0_9 trial0_0_10 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment10 trial0_0_10 trial0_0_11 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment11 trial0_0_11 trial0_0_12 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment12 trial0_0_12 trial0_0_13 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment13 trial0_0_13 trial0_0_14 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment14 trial0_0_14 trial0_0_15 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment15 trial0_0_15 trial0_0_16 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment16 trial0_0_16 trial0_0_17 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment17 trial0_0_17 trial0_0_18 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment18 trial0_0_18 trial0_0_19 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment19 trial0_0_19 trial0_0_20 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment20 trial0_0_20 trial0_0_21 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment21 trial0_0_21 trial0_0_22 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment22 trial0_0_22 trial0_0_23 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment23 trial0_0_23 trial0_0_24 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment24 trial0_0_24 trial0_0_25 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment25 trial0_0_25 trial0_0_26 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment26 trial0_0_26 trial0_0_27 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment27 trial0_0_27 trial0_0_28 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment28 trial0_0_28 trial0_0_29 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment29 trial0_0_29 trial0_0_30 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0_segment30 trial0_0_30 trial0_0_31 sky130_fd_pr__res_generic_po w=2 l={bank_length}
+xtrial0_0 trial0_0_31 trial0 vdd vss_replica vss becat_leg length={bank_length} fingers=1
 
 .ends

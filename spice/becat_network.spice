@@ -47,8 +47,10 @@ xdrive_trial3 trial_in3 trial3 vdd vss becat_driver first_fingers=1 output_finge
 xdrive_trial4 trial_in4 trial4 vdd vss becat_driver first_fingers=1 output_fingers=1
 xdrive_trial5 trial_in5 trial5 vdd vss becat_driver first_fingers=1 output_fingers=1
 
-xarray pad zq base leg29 leg28 leg27 leg26 leg25 leg24 leg23 leg22 leg21 leg20 leg19 leg18 leg17 leg16 leg15 leg14 leg13 leg12 leg11 leg10 leg9 leg8 leg7 leg6 leg5 leg4 leg3 leg2 leg1 leg0
-+ bank5 bank4 bank3 bank2 bank1 bank0 replica trial5 trial4 trial3 trial2 trial1 trial0 vdd vss becat_array
+* bus resistance of the drawn array; the replica's vss joins vss here
+xwiring pad pad_array zq zq_array vss vss_array vss_replica_array becat_array_wiring
+xarray pad_array zq_array base leg29 leg28 leg27 leg26 leg25 leg24 leg23 leg22 leg21 leg20 leg19 leg18 leg17 leg16 leg15 leg14 leg13 leg12 leg11 leg10 leg9 leg8 leg7 leg6 leg5 leg4 leg3 leg2 leg1 leg0
++ bank5 bank4 bank3 bank2 bank1 bank0 replica trial5 trial4 trial3 trial2 trial1 trial0 vdd vss_array vss_replica_array becat_array
 
 * wire load estimates, about 100 um of metal 1 on each gate net
 cwire_base base vss 15f
