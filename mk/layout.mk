@@ -1,0 +1,23 @@
+# becat_array drawn by layout/becat_array.tcl: make layout, make layout-extract, make layout-picture
+LAYOUT_MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/becat_array.gds
+
+# magic exits 0 after a script error, so the printed area is required too
+build/layout/becat_array.gds build/layout/becat_array_wiring.spice &: layout/becat_array.tcl spice/becat_array.spice
+	@mkdir -p build/layout
+	rm -f build/layout/becat_array.gds build/layout/becat_array_wiring.spice
+	magic -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) layout/becat_array.tcl < /dev/null > build/layout/becat_array.log 2>&1
+	grep -E '^(columns =|area =|poly area =|stripes =|base centroid =|wiring_[a-z_]+ =|element share|strip widths:)' build/layout/becat_array.log
+	@grep -q '^area = ' build/layout/becat_array.log && test -s build/layout/becat_array.gds && \
+	  test -s build/layout/becat_array_wiring.spice || { echo "layout: see build/layout/becat_array.log"; exit 1; }
+
+# LVS match and extracted netlist in seconds
+layout-extract: build/layout/becat_array.gds build/schematic/becat_array.spice
+	signoff extract signoff/becat_array.toml becat_array
+
+layout-picture: build/layout/becat_array.gds scripts/plot_layout.py
+	@test -n "$$PYTHON_EXE" || { echo "layout-picture: PYTHON_EXE (a Python with KLayout's module) is not set"; exit 1; }
+	$$PYTHON_EXE scripts/plot_layout.py
+
+.PHONY: layout layout-extract layout-picture
