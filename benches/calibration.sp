@@ -1,7 +1,7 @@
 Becat wake-up calibration at the 50 ohm setting
+.include $ROOT/build/layout/becat_array_wiring.spice
 .include $ROOT/spice/becat.spice
 .include $ROOT/spice/becat_network.spice
-.include $ROOT/spice/becat_array.spice
 .include $ROOT/spice/becat_ctrl_cosim.spice
 * logic delay of 1 ns: at 100 ps ngspice steps back past clock events that
 * Icarus has already taken (time reversal in the shim) at the slow corners
@@ -40,11 +40,16 @@ xload_code2 code2 0 0 chip chip code2_load sky130_fd_sc_hd__buf_2
 xload_code1 code1 0 0 chip chip code1_load sky130_fd_sc_hd__buf_2
 xload_code0 code0 0 0 chip chip code0_load sky130_fd_sc_hd__buf_2
 
+* sparse solver, device bypass and a 5 ns step ceiling: they cut a run at tt
+* on the extracted array's 1442 switch fingers from 245 to 86 s of CPU and
+* left its code, trace and r50 unchanged
+.option klu bypass=1
+
 .control
 set num_threads=1
 save v(pd) v(clk) v(ready) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(pad) i(vpad) i(vsupply)
-tran 1n 1.55u
+tran 1n 1.55u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata calibration.txt v(pd) v(clk) v(ready) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -1,6 +1,6 @@
 Becat small-signal resistance of the leg network at 0.2 and 0.9 V
+.include $ROOT/build/layout/becat_array_wiring.spice
 .include $ROOT/spice/becat_network.spice
-.include $ROOT/spice/becat_array.spice
 .param upper_on = 0
 
 vsupply vdd 0 {vdd}
@@ -63,16 +63,26 @@ xnetwork pad zq base_in leg_in29 leg_in28 leg_in27 leg_in26 leg_in25 leg_in24 le
 + bank_in4 bank_in3 bank_in2 bank_in1 bank_in0 replica_in trial_in5 trial_in4 trial_in3 trial_in2
 + trial_in1 trial_in0 vdd 0 becat_network
 
+* sparse solver: the extracted array's 1442 switch fingers solve several
+* times faster with klu
+.option klu
+
 .control
 set num_threads=1
 save i(vpad)
 set wr_singlescale
 set wr_vecnames
-dc vpad 0.15 0.95 0.005
-wrdata linearity_50.txt i(vpad)
+* two points 20 mV apart around each pad voltage: a long dc sweep fell back
+* to gmin stepping at every point on the extracted array at ff_cold
+dc vpad 0.19 0.21 0.02
+wrdata linearity_50_low.txt i(vpad)
+dc vpad 0.89 0.91 0.02
+wrdata linearity_50_high.txt i(vpad)
 alterparam upper_on = 1
 reset
-dc vpad 0.15 0.95 0.005
-wrdata linearity_35.txt i(vpad)
+dc vpad 0.19 0.21 0.02
+wrdata linearity_35_low.txt i(vpad)
+dc vpad 0.89 0.91 0.02
+wrdata linearity_35_high.txt i(vpad)
 .endc
 .end

@@ -145,6 +145,16 @@ def calibration(table, vdd, settle=100e-9):
     }
 
 
+def joined(first, second):
+    """Two tables of the same columns as one, the second's scale above the first's."""
+    if list(first) != list(second):
+        raise MeasureError("the tables to join do not hold the same columns")
+    scale = list(first)[0]
+    if second[scale][0] <= first[scale][-1]:
+        raise MeasureError("the second table's scale does not start above the first's")
+    return {name: first[name] + second[name] for name in first}
+
+
 def small_signal(voltage, current, at, step):
     """dV/dI by a central difference of the sweep around at."""
     low = value_at(voltage, current, at - step)
@@ -172,11 +182,29 @@ def linearity(tables, low=0.2, high=0.9, step=0.01):
     return figures
 
 
-def stress(table):
-    """Largest |Vgd|, |Vgs| or |Vds| of the two switches of every leg.
+def array_stacks(path, prefix="xnetwork.xarray."):
+    """Names of the switch stacks (becat_leg instances) in the array's netlist."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    # an instance line: name, pad, gate, vdd, source, vss, becat_leg
+    stacks = [prefix + words[0] for words in (line.split() for line in lines)
+              if len(words) > 6 and words[0].lower().startswith("x") and words[6] == "becat_leg"]
+    if not stacks:
+        raise MeasureError(f"{path} holds no becat_leg stack")
+    return stacks
 
-    After time and v(vdd) the table holds one triple a leg: its drain and
-    middle nodes and the net on its lower gate. vss is 0 V.
+
+def stress(table, stacks=None):
+    """Largest |Vgd|, |Vgs| or |Vds| of the two switches of every stack.
+
+    After time and v(vdd) the table holds one triple a stack: its drain and
+    middle nodes and the net on its lower gate. vss is 0 V. Inner nodes carry
+    the extracted netlist's flat names (xbase0/drain is xbase0_drain). Every
+    stack named in stacks must have its triple, each column as long as the
+    time scale.
     """
     names = list(table)
     if names[:2] != ["time", "v(vdd)"]:
@@ -184,18 +212,29 @@ def stress(table):
     legs = names[2:]
     if not legs or len(legs) % 3:
         raise MeasureError("the stress table must hold drain, middle and gate triples")
+    length = len(table["time"])
+    for name in names:
+        if not table[name] or len(table[name]) != length:
+            raise MeasureError(f"column {name} is empty or shorter than the time scale")
+    found = set()
     supply = table["v(vdd)"]
     worst, where = 0.0, None
     for index in range(0, len(legs), 3):
         drain, middle, gate = legs[index:index + 3]
-        if not (drain.endswith(".drain)") and middle.endswith(".middle)")
+        if not (drain.endswith("_drain)") and middle.endswith("_middle)")
                 and drain[:-len("drain)")] == middle[:-len("middle)")]):
             raise MeasureError(f"columns {drain} and {middle} are not one leg's drain and middle")
+        stack = drain[2:-len("_drain)")]
+        found.add(stack)
         for d, m, g, s in zip(table[drain], table[middle], table[gate], supply):
             upper = max(abs(s - d), abs(s - m), abs(d - m))
             lower = max(abs(g - m), abs(g), abs(m))
             if max(upper, lower) > worst:
-                worst, where = max(upper, lower), drain[2:-len(".drain)")]
+                worst, where = max(upper, lower), stack
+    if stacks is not None:
+        missing = [name for name in stacks if name not in found]
+        if missing:
+            raise MeasureError(f"no probe for {len(missing)} stacks, first {missing[0]}")
     return worst, where
 
 
@@ -211,6 +250,8 @@ def main(arguments=None):
     parser.add_argument("bench", choices=["calibration", "linearity", "overshoot", "powerdown"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--array", default=os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                                       "spice", "becat_array.spice"))
     options = parser.parse_args(arguments)
     if not options.folder:
         raise MeasureError("no run folder: set SIGNOFF_DIR or --folder")
@@ -222,12 +263,15 @@ def main(arguments=None):
         figures = calibration(read_table(os.path.join(folder, "calibration.txt")), float(options.vdd))
         print("code trace: " + " ".join(str(code) for code in figures.pop("trace")))
     elif options.bench == "linearity":
-        tables = {name: read_table(os.path.join(folder, f"linearity_{name}.txt")) for name in ("50", "35")}
+        tables = {name: joined(read_table(os.path.join(folder, f"linearity_{name}_low.txt")),
+                               read_table(os.path.join(folder, f"linearity_{name}_high.txt")))
+                  for name in ("50", "35")}
         figures = linearity(tables)
     elif options.bench == "overshoot":
         figures = {}
+        stacks = array_stacks(options.array)
         for case, name in (("overshoot", "stress_v"), ("undershoot", "undershoot_stress_v")):
-            worst, where = stress(read_table(os.path.join(folder, f"{case}.txt")))
+            worst, where = stress(read_table(os.path.join(folder, f"{case}.txt")), stacks)
             print(f"{case}: worst switch {where}")
             figures[name] = worst
     else:

@@ -1,7 +1,7 @@
 Becat power-down current with the clock running
+.include $ROOT/build/layout/becat_array_wiring.spice
 .include $ROOT/spice/becat.spice
 .include $ROOT/spice/becat_network.spice
-.include $ROOT/spice/becat_array.spice
 .include $ROOT/build/synth/becat_ctrl.spice
 
 * supply, external 400 ohm and board capacitance on zq
@@ -37,10 +37,14 @@ xload_code2 code2 0 0 chip chip code2_load sky130_fd_sc_hd__buf_2
 xload_code1 code1 0 0 chip chip code1_load sky130_fd_sc_hd__buf_2
 xload_code0 code0 0 0 chip chip code0_load sky130_fd_sc_hd__buf_2
 
+* sparse solver, device bypass and a 5 ns step ceiling, as in the
+* calibration bench
+.option klu bypass=1
+
 .control
 set num_threads=1
 save i(vsupply) i(vpad) v(clk) v(ready)
-tran 1n 2u
+tran 1n 2u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata powerdown.txt i(vsupply) i(vpad) v(clk) v(ready)

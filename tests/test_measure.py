@@ -100,6 +100,10 @@ def sweep(resistance, square):
     return {"v-sweep": voltage, "i(vpad)": current}
 
 
+def points(table, *indices):
+    return {name: [values[index] for index in indices] for name, values in table.items()}
+
+
 def small_signal(resistance, square, at):
     return 1 / (1 / resistance + 2 * square * at)
 
@@ -118,6 +122,22 @@ class Linearity(unittest.TestCase):
             self.assertAlmostEqual(figures["r_change_pct"], worst, delta=0.01 * worst)
         self.assertGreater(self.expected(*strong), 2 * self.expected(*mild))
 
+    def test_joined_points_give_the_known_answer(self):
+        table = sweep(35.0, 2e-3)
+        two = {"35": measure.joined(points(table, 38, 42), points(table, 178, 182))}
+        whole = measure.linearity({"35": table})
+        self.assertAlmostEqual(measure.linearity(two)["r_change_pct"], whole["r_change_pct"], places=9)
+        self.assertAlmostEqual(whole["r_change_pct"], self.expected(35.0, 2e-3), delta=0.01)
+
+    def test_joined_tables_out_of_order_or_unlike_fail(self):
+        table = sweep(50.0, 1e-3)
+        with self.assertRaises(measure.MeasureError):
+            measure.joined(points(table, 178, 182), points(table, 38, 42))
+        other = points(table, 178, 182)
+        other["i(vother)"] = other.pop("i(vpad)")
+        with self.assertRaises(measure.MeasureError):
+            measure.joined(points(table, 38, 42), other)
+
     def test_sign_of_a_source_fails(self):
         table = sweep(50.0, 0.0)
         table["i(vpad)"] = [-value for value in table["i(vpad)"]]
@@ -129,10 +149,13 @@ def stress_table(peaks):
     time = [0.0, 1e-9, 2e-9]
     columns = {"time": time, "v(vdd)": [1.62, 1.62, 1.62]}
     for name, drain in peaks:
-        columns[f"v(x.{name}.drain)"] = [0.0, drain, 0.0]
-        columns[f"v(x.{name}.middle)"] = [0.0, 0.8, 0.0]
-        columns[f"v(gate_{name})"] = [0.0, 0.02, 0.0]
+        columns[f"v(xnetwork.xarray.x{name}_drain)"] = [0.0, drain, 0.0]
+        columns[f"v(xnetwork.xarray.x{name}_middle)"] = [0.0, 0.8, 0.0]
+        columns[f"{name}_gate"] = [0.0, 0.02, 0.0]
     return columns
+
+
+TWO_STACKS = os.path.join(CASES, "array_two_stacks.spice")
 
 
 class Stress(unittest.TestCase):
@@ -140,27 +163,54 @@ class Stress(unittest.TestCase):
         for order in ([("low", 2.0), ("high", 2.5)], [("high", 2.5), ("low", 2.0)]):
             worst, where = measure.stress(stress_table(order))
             self.assertAlmostEqual(worst, 1.7, places=6)
-            self.assertEqual(where, "x.high")
+            self.assertEqual(where, "xnetwork.xarray.xhigh")
 
     def test_gate_drain_of_the_upper_device(self):
         table = stress_table([("leg", 1.0)])
         table["v(vdd)"] = [1.62, 1.62, 1.62]
-        table["v(x.leg.middle)"] = [0.0, 1.0, 0.0]
+        table["v(xnetwork.xarray.xleg_middle)"] = [0.0, 1.0, 0.0]
         worst, _ = measure.stress(table)
         self.assertAlmostEqual(worst, 1.62, places=6)
 
     def test_undershoot_below_ground(self):
         table = stress_table([("leg", -0.4)])
         table["v(vdd)"] = [1.98, 1.98, 1.98]
-        table["v(x.leg.middle)"] = [0.0, -0.3, 0.0]
+        table["v(xnetwork.xarray.xleg_middle)"] = [0.0, -0.3, 0.0]
         worst, _ = measure.stress(table)
         self.assertAlmostEqual(worst, 2.38, places=6)
 
     def test_triples_out_of_order_fail(self):
         table = stress_table([("leg", 2.0)])
-        reordered = {key: table[key] for key in ["time", "v(vdd)", "v(x.leg.middle)", "v(x.leg.drain)", "v(gate_leg)"]}
+        reordered = {key: table[key] for key in ["time", "v(vdd)", "v(xnetwork.xarray.xleg_middle)",
+                                                 "v(xnetwork.xarray.xleg_drain)", "leg_gate"]}
         with self.assertRaises(measure.MeasureError):
             measure.stress(reordered)
+
+    def test_every_stack_of_the_array(self):
+        stacks = measure.array_stacks(TWO_STACKS)
+        self.assertEqual(stacks, ["xnetwork.xarray.xlow", "xnetwork.xarray.xhigh"])
+        worst, where = measure.stress(stress_table([("low", 2.0), ("high", 2.5)]), stacks)
+        self.assertAlmostEqual(worst, 1.7, places=6)
+        self.assertEqual(where, "xnetwork.xarray.xhigh")
+
+    def test_missing_probe_fails(self):
+        stacks = measure.array_stacks(TWO_STACKS)
+        for present in ("low", "high"):
+            with self.subTest(present=present):
+                with self.assertRaises(measure.MeasureError):
+                    measure.stress(stress_table([(present, 2.5)]), stacks)
+
+    def test_empty_probe_fails(self):
+        table = stress_table([("low", 2.0), ("high", 2.5)])
+        table["v(xnetwork.xarray.xlow_middle)"] = []
+        with self.assertRaises(measure.MeasureError):
+            measure.stress(table, measure.array_stacks(TWO_STACKS))
+
+    def test_array_without_stacks_fails(self):
+        for name in ("garbled_number.txt", "absent.spice"):
+            with self.subTest(name=name):
+                with self.assertRaises(measure.MeasureError):
+                    measure.array_stacks(os.path.join(CASES, name))
 
 
 class Powerdown(unittest.TestCase):
@@ -190,26 +240,37 @@ class Files(unittest.TestCase):
 
     def test_command_reads_both_stress_records(self):
         with tempfile.TemporaryDirectory() as folder:
-            write_table(folder, "overshoot.txt", stress_table([("leg", 2.5)]))
-            command = [sys.executable, os.path.join(ROOT, "benches", "measure.py"), "overshoot", "--folder", folder]
+            write_table(folder, "overshoot.txt", stress_table([("low", 2.0), ("high", 2.5)]))
+            command = [sys.executable, os.path.join(ROOT, "benches", "measure.py"), "overshoot", "--folder", folder,
+                       "--array", TWO_STACKS]
             done = subprocess.run(command, capture_output=True, text=True)
             self.assertNotEqual(done.returncode, 0)
-            under = stress_table([("leg", -0.4)])
+            under = stress_table([("low", -0.4), ("high", 0.0)])
             under["v(vdd)"] = [1.98, 1.98, 1.98]
             write_table(folder, "undershoot.txt", under)
             done = subprocess.run(command, capture_output=True, text=True)
             self.assertEqual(done.returncode, 0, done.stderr)
             self.assertIn("stress_v = 1.7\n", done.stdout)
             self.assertIn("undershoot_stress_v = 2.38\n", done.stdout)
+            del under["v(xnetwork.xarray.xhigh_drain)"], under["v(xnetwork.xarray.xhigh_middle)"], under["high_gate"]
+            write_table(folder, "undershoot.txt", under)
+            done = subprocess.run(command, capture_output=True, text=True)
+            self.assertNotEqual(done.returncode, 0)
+            self.assertIn("xnetwork.xarray.xhigh", done.stderr)
 
     def test_command_prints_figures(self):
         with tempfile.TemporaryDirectory() as folder:
-            write_table(folder, "linearity_50.txt", sweep(50.0, 1e-3))
-            write_table(folder, "linearity_35.txt", sweep(35.0, 1e-3))
-            done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "linearity",
-                                   "--folder", folder], capture_output=True, text=True)
+            for name, resistance in (("50", 50.0), ("35", 35.0)):
+                table = sweep(resistance, 1e-3)
+                write_table(folder, f"linearity_{name}_low.txt", points(table, 38, 42))
+                write_table(folder, f"linearity_{name}_high.txt", points(table, 178, 182))
+            command = [sys.executable, os.path.join(ROOT, "benches", "measure.py"), "linearity", "--folder", folder]
+            done = subprocess.run(command, capture_output=True, text=True)
             self.assertEqual(done.returncode, 0, done.stderr)
             self.assertRegex(done.stdout, r"r_change_pct = [0-9.]+")
+            os.remove(os.path.join(folder, "linearity_35_high.txt"))
+            done = subprocess.run(command, capture_output=True, text=True)
+            self.assertNotEqual(done.returncode, 0)
 
 
 if __name__ == "__main__":
