@@ -24,25 +24,28 @@ the last column says so, and the item is listed in ``signoff/pending``.
      - Always-on half-LSB element in the main network (``xhalf`` in
        becat_array), wiring at most 0.1 ohm a side with the replica's copy
        at 8 times, budget split into systematic and random parts.
-     - Rows r50_corners (calibration bench, every corner, schematic) and
-       r50_mismatch. The wiring resistance is not in the schematic, and
-       r50_mismatch needs the extracted array: both pending.
+     - Rows r50_corners and r50_mismatch (calibration bench, every corner,
+       12 samples a corner) on the extracted array with the drawn wiring
+       resistance in series, and array_r50 of the becat_array
+       configuration.
    * - 2
      - Capacitance-only extraction leaves wiring resistance out, so an
        extracted r50 reads up to 1% better than silicon.
      - serious
      - The layout script computes pad, zq and vss wiring resistance from
        the drawn geometry; extracted benches add it as kit metal resistors.
-     - Not covered yet: comes with the drawn array and a test of the wiring
-       computation on a known geometry (pending).
+     - ``layout/becat_array.tcl`` writes the pad, zq, vss and vss_replica
+       wiring as kit metal resistors, which every bench of the array puts in
+       series; ``tests/layout`` checks the computation on a bus of known
+       length, width and cut count.
    * - 3
      - A single 90 ohm base leg at W = 2 um has sigma 4.7%; at 50 ohm 3 sigma
        is 7.5%.
      - serious
      - Base leg of 16 units of 1446 ohm (1740 um2 of poly); bank from
        one-LSB units, the replica from the same units.
-     - Built in becat_array. Row r50_mismatch (12 samples at 5 corners)
-       pending on the extracted array.
+     - Built in becat_array. Rows r50_mismatch and array_r50, 12 samples
+       at 5 corners on the extracted array.
    * - 4
      - Comparator kickback: the 2.5 kohm tap recovers ten times slower than
        zq and reads as a 3 to 8% offset towards low r50.
@@ -72,15 +75,18 @@ the last column says so, and the item is listed in ``signoff/pending``.
      - Replica bank bits 0 to 2 as series legs each with its own switch: the
        top switch has 0.16 V of overdrive at ss_cold and bit 0 is 20% weak.
      - minor
-     - Series resistor units behind one switch stack with 1/8, 1/4 and 1/2
-       of the unit's fingers (``xtrial0`` to ``xtrial2``).
-     - Built. The model row at ss_cold and a replica bit-weight block run
-       are not built yet (pending).
+     - Series resistor units behind one switch stack (``xtrial0_0`` to
+       ``xtrial2_0``: 32, 16 and 8 bank units).
+     - ``make replica-bit-weights`` at ss_cold (schematic): bits 0 to 2 read
+       3.2, 1.3 and 1.3% above the main bits over 8. The model row is not
+       built yet (pending).
    * - 8
      - Drawn poly alone is about 0.073 mm2 at W = 2 um; 0.05 mm2 cannot hold.
      - minor
      - Area budget 0.12 mm2.
-     - Datasheet area from the drawn layout: pending.
+     - Superseded by finding 15: the array draws 0.0480 mm2 (becat_array
+       configuration, figure becat_array.area_um2). The datasheet is
+       pending.
    * - 9
      - Undershoot to -0.4 V at 1.98 V puts 2.38 V across the upper device's
        oxide.
@@ -106,10 +112,106 @@ the last column says so, and the item is listed in ``signoff/pending``.
      - serious for layout
      - A locked becat_array limits file of kind analog comes with the
        layout.
-     - becat_array configuration: pending.
+     - ``signoff/becat_array.toml``: DRC in KLayout and Magic, LVS,
+       extraction and array_r50.
    * - 13
      - The upper device's drain-source voltage reaches 1.7 to 1.85 V at
        ss_cold, not 1.6 V.
      - minor
      - Budget restated as the thinnest margin.
      - Row overshoot_stress at every corner.
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut was read as netlists, waveforms and sign-off figures, and the
+array's recomposition for area was read by hand calculation from the kit's
+model files and Magic's technology file. Findings 14 to 23 and their cover in
+this project follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Under mismatch the first cut's code reached 2 at ff_cold and 60 at
+       ss_hot; the corners alone span 56 codes.
+     - serious
+     - LSB raised to 0.1725 mS (bank full scale 10.9 mS), fixed part lowered
+       to 15.17 mS.
+     - Rows r50_corners and r50_mismatch (calibration bench) and array_r50;
+       the codes over the array row's samples run from 5 (ff_cold) to 56
+       (ss_hot).
+   * - 15
+     - The first cut held 0.079 mm2 of poly, most of it in 63 one-LSB bank
+       units and in replica legs eight times longer than the main legs.
+     - minor
+     - Main bank from 4-LSB units, replica legs as four elements of two
+       segments; 0.025 mm2 of poly.
+     - The drawn array, 0.0480 mm2, is the figure becat_array.area_um2 of
+       the becat_array configuration.
+   * - 16
+     - The replica base of two units carried 55% of the replica's
+       conductance at sigma 0.81% and gave 0.42% (1 sigma) of r50.
+     - serious
+     - Replica base from 18 base units as six strings of three, in one
+       common-centroid row with the main base units.
+     - Rows r50_mismatch and array_r50, 12 samples at five corners on the
+       extracted array.
+   * - 17
+     - Contact heads (about 25 ohm a 2 um head) are in neither the model nor
+       the extraction, so unequal segment lengths in main and replica would
+       read 0.3 to 1% high in silicon unseen.
+     - serious
+     - Each group drawn from one segment length in both networks, none under
+       50 um.
+     - ``tests/layout``: on the extracted netlist, the base, bank and
+       replica leg segments have one length each, and none is under 50 um.
+   * - 18
+     - The replica bank's bits 0 to 2 carry 5.5% of its conductance;
+       narrowing them would move r50 by up to 0.27%.
+     - minor
+     - They stay at W = 2 um.
+     - Built (every segment of the array is 2 um wide);
+       ``make replica-bit-weights`` at ss_cold.
+   * - 19
+     - The array's locked row with samples and no corners ran its mismatch
+       at tt alone.
+     - serious
+     - Corners listed in the locked row.
+     - array_r50 at five corners with 12 samples each.
+   * - 20
+     - One vss port cannot carry both the main network's 0.1 ohm and the
+       replica's 0.8 ohm, and widths and lengths alone leave out the cuts.
+     - minor
+     - The replica's vss is its own port, vss_replica, joined to vss one
+       level up; the cuts are in the wiring computation.
+     - ``tests/layout`` (known bus with cuts); every bench of the array has
+       the four wiring resistances in series.
+   * - 21
+     - The build copied the shared lock over the project's copies, so
+       signoff's lock check could not fail and CI named the shared folder.
+     - minor
+     - ``make lock`` is a separate target outside the build.
+     - signoff's lock check in CI compares the committed copies.
+   * - 22
+     - Other settings after one calibration: 65 ohm reads +7.1% at ff_cold
+       and 35 ohm +6.4% at ss_hot.
+     - minor
+     - None in the circuit; no row binds them.
+     - Not covered yet: the model row at every setting and the datasheet
+       table come with the model (pending).
+   * - 23
+     - pd falling while clk is high can let the synchroniser count that
+       edge, so ready comes one clock early.
+     - minor
+     - None in the circuit.
+     - ``make ctrl-test`` releases pd in both phases of clk: the RTL must
+       raise ready on the 11th rising edge after a release with clk high and
+       the 12th with clk low, and the kit-cell netlist on either, with every
+       step following the count it took. The logic bench is pending.

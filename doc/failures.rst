@@ -66,3 +66,98 @@ Wide co-simulation port
 Isolation cells in the synthesised logic
   ABC chose lpflow isolation buffers, which have other supply pins. They and
   the probe cells are excluded from mapping.
+
+Array bench lost its figures
+  The array bench computed r50 from vectors made in the operating point's own
+  plot, which could no longer be seen after the return to the const plot, so
+  ngspice reported that the vector was not available. Each figure is now a
+  const-plot vector preset to a sentinel before its operating point, so a
+  failed operating point also leaves the sentinel and is detected.
+
+Stress check blind to missing probes
+  The overshoot measurement judged only the probe triples present, so a probe
+  that found no node dropped out silently. It now takes the list of stacks
+  from the array's netlist and fails on any stack without its drain, middle
+  and gate columns, and on any empty or short column.
+
+Replica bank's low bits strong
+  Replica bits 0 to 2 cannot take a fractional finger (ideal 3/8, 3/4 and 3/2
+  of a 2 um finger), so they have one, one and two. Their switch share is
+  lower, and at ss_cold they read 3.2, 1.3 and 1.3% above the main bits over
+  8 (``make replica-bit-weights``). That is at most about 0.1 LSB of
+  code-dependent error, and is accepted.
+
+Driver bench off the leg
+  The driver bench still loaded its drivers with the first cut's four-port leg
+  and 0.42 um fingers. It now copies the array's heaviest gate nets: the base
+  leg with its half-LSB element (388 um of gate) on the two-finger driver and
+  the bank's top bit (192 um) on the one-finger driver.
+
+Layout cell named after a path
+  Saving the layout as build/layout/becat_array made that path the top cell's
+  name, and signoff found no becat_array. The script now changes into the
+  output folder before it saves and writes the GDS.
+
+Gate nets in pieces
+  LVS found base, replica and trial4 without some of their gates, because a
+  net's lines left different rows on different sides. Metal1 lanes outside
+  the guard ring now join the lines of one net on each side, and metal2 over
+  the top joins the two sides.
+
+Design rules met while drawing
+  A vdd gate line touched a short stack's last diffusion row (poly.4): that
+  row is cut to 0.265 um. Stacks lay more than 15 um from a substrate tap
+  (LU.2): a p-tap strip now runs beside each edge's stacks. Metal3 and metal4
+  wider than 3 um need 0.4 um spacing (m3.3cd, m4.5ab): lines and strips keep
+  0.45 um. The guard ring's contact strips met at its corners (ct.2, mcon.2)
+  and now stop 1 um short. Vertically stacked segments rounded to different
+  lengths on Magic's grid (55.270 against 55.275 um) and failed the one-length
+  test: every coordinate and length is snapped to the 5 nm grid.
+
+Pad label on a zq riser
+  The pad label at the centre of the metal4 plate landed on a zq riser in one
+  of the plate's slots, and LVS found pad and zq shorted. The label sits at the
+  plate's lower end, clear of the slots. The same slip is kept as a planted
+  fault of the array's configuration.
+
+Drawn area twice the budget
+  The first floorplan, five rows of unequal size in two columns, drew
+  0.0975 mm2 against 0.05 mm2, with about 45% of it empty and 30% of each
+  row's height in stacks and lines. The array is now one band: each column
+  holds a group of segments from its lower edge and one from its upper edge,
+  stacks sit at the edge of an element's last segment, series strings fold
+  within a column, and source and gate lines run in metal3 over the stacks.
+  It draws 0.0480 mm2.
+
+Wiring over budget
+  The first floorplan's pad and vss wiring came to 0.21 ohm each, most of it
+  in the single via1 and via2 of each element and the few via3 cuts to the
+  straps. Plates over the whole array, cut arrays on every entry and the
+  element's own cuts weighted by its share of the conductance give 0.084 and
+  0.067 ohm. zq and vss_replica are sized in the script to 8 times those.
+
+Calibration four times slower on the extracted array
+  Each 2 um switch finger is its own device in the extracted netlist (1442 in
+  all), and one calibration run at tt took 245 s of CPU against 20 s on the
+  schematic, too slow for 65 runs in CI. KLU, device bypass and a 5 ns
+  ceiling on the time step bring it to 86 s, with the same code, trace and r50
+  to five digits. The array bench went from 79 to 11 s with KLU, and the
+  overshoot bench from 130 to 36 s with KLU and a 50 ps ceiling, with the
+  same figures.
+
+Linearity sweep stalled at ff_cold
+  On the extracted array at ff_cold, every point of the 161-point dc sweep
+  failed its Newton iteration and fell back to gmin stepping, and the bench
+  took over eight minutes against one at the other corners. The likely cause
+  is the inner nodes of off stacks, which carry almost no leakage at -40 C,
+  but no run has isolated it. The bench now solves only the two points 20 mV
+  apart around 0.2 V and around 0.9 V that the measurement uses, as four
+  short sweeps, in 30 s, with the same figure.
+
+Probes lost on the extracted array
+  The overshoot bench's probes of the stacks' drain and middle nets did not
+  resolve on the extracted netlist. The flat netlist names an inner net
+  xbase0_drain rather than xbase0.drain, and LVS cannot tell the parallel
+  units of a group apart, so their inner nets kept Magic's own names. The
+  layout now labels each stack's drain and middle net in the top cell (not as
+  ports), and the bench probes those names.

@@ -19,34 +19,40 @@ Each leg places its poly resistor on the pad side of two stacked nfet_01v8 switc
 
 ## Results
 
-Figures from `signoff run signoff/becat.toml` on this revision, all from the schematic (no block is drawn yet). Resistance is V/I at a pad voltage of 0.9 V. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high resistor and capacitor sets) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low sets).
+Figures from `signoff run signoff/becat.toml` and `signoff run signoff/becat_array.toml` on this revision. The leg array is simulated as its extracted layout (Magic, capacitance only) with the drawn wiring resistance in series at pad, zq, vss and vss_replica; the drivers, reference, comparator and logic are simulated as schematics, so signoff labels the macro's rows "on the schematic". Resistance is V/I at a pad voltage of 0.9 V. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high resistor and capacitor sets) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low sets).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| r50_typical | 47.5 to 52.5 ohm | 50.00 ohm | tt | met, schematic |
-| r50_corners | 47.5 to 52.5 ohm | 49.79 ohm | ff_cold | met, schematic |
-| r50_mismatch, 12 samples at 5 corners | 47.5 to 52.5 ohm | 49.23 ohm | ff_cold sample 2 | met on the schematic; the extracted array is pending |
-| r50_stretch (3%) | 48.5 to 51.5 ohm | 49.23 ohm | ff_cold sample 2 | met, schematic (stretch) |
-| small_signal_change, 0.2 to 0.9 V | at most 8% | 0.62% | ss_hot | met, schematic |
-| code_final | at most 5 us | 1.10 us | ss_cold | met, schematic |
-| powerdown_current, clk running | at most 2 uA | 0.047 uA | ff_hot | met, schematic |
-| calibration_current | at most 5 mA | 1.99 mA | tt | met, schematic |
-| overshoot_stress, 1.62 V | at most 1.98 V | 1.665 V | ss_cold | met, schematic |
+| r50_typical | 47.5 to 52.5 ohm | 50.18 ohm | tt | met, extracted array |
+| r50_corners | 47.5 to 52.5 ohm | 50.23 ohm | ss_cold | met, extracted array |
+| r50_mismatch, 12 samples at 5 corners | 47.5 to 52.5 ohm | 49.39 ohm | ff_cold sample 8 | met, extracted array |
+| r50_stretch (3%) | 48.5 to 51.5 ohm | 49.39 ohm | ff_cold sample 8 | met, extracted array (stretch) |
+| array_r50, array alone, ideal decision, 12 samples at 5 corners | 47.5 to 52.5 ohm | 50.56 ohm | ff_hot sample 6 | met, extracted array |
+| small_signal_change, 0.2 to 0.9 V | at most 8% | 0.27% | ss_hot | met, extracted array |
+| code_final | at most 5 us | 1.10 us | ss_cold | met, extracted array |
+| powerdown_current, clk running | at most 2 uA | 0.055 uA | ff_hot | met, extracted array |
+| calibration_current | at most 5 mA | 1.99 mA | tt | met, extracted array |
+| overshoot_stress, 1.62 V | at most 1.98 V | 1.62 V | every corner | met, extracted array |
+| DRC (KLayout and Magic), LVS, extraction of becat_array | clean | clean | | met |
 | model_agreement | at most 1.5 ohm | | | pending: no model yet |
 | logic_bench, logic_reset | 0 | | | pending: no model yet |
 | flow slack and violations | | | | pending: no flow yet |
 
-The calibration bench found these codes (nominal 27 of 63) and printed these figures:
+The drawn array is 175 by 274 um, 0.0480 mm2 (signoff's figure becat_array.area_um2 = 48010), of which 0.0258 mm2 is poly. Its wiring, computed by the layout script from the drawn metal and cuts, is 0.084 ohm at pad, 0.067 ohm at vss, 0.674 ohm at zq and 0.539 ohm at vss_replica.
 
-| Corner | Code | Search trace | r50 (ohm) | Code final (us) | Calibration current (mA) |
-|---|---|---|---|---|---|
-| tt | 27 | 32 16 24 28 26 27 | 50.00 | 1.00 | 1.99 |
-| ss_cold | 40 | 32 48 40 44 42 41 40 | 50.01 | 1.10 | 1.76 |
-| ss_hot | 59 | 32 48 56 60 58 59 | 49.96 | 1.00 | 1.69 |
-| ff_cold | 3 | 32 16 8 4 2 3 | 49.79 | 1.00 | 2.35 |
-| ff_hot | 16 | 32 16 24 20 18 17 16 | 49.88 | 1.10 | 2.28 |
+The calibration bench found these codes (nominal 27 of 63 at tt) and printed these figures:
 
-The overshoot bench also drives the pad to -0.4 V with vdd at 1.98 V. No row judges that case: the largest switch voltage is 2.38 V (ss_cold), above 1.98 V, so the pad's own clamp must keep undershoot within the limit that the datasheet will state.
+| Corner | Code | Search trace | r50 (ohm) | Code final (us) | Calibration current (mA) | Codes over 12 samples | r50 over 12 samples (ohm) |
+|---|---|---|---|---|---|---|---|
+| tt | 27 | 32 16 24 28 26 27 | 50.18 | 1.00 | 1.99 | 27 to 28 | 49.55 to 50.29 |
+| ss_cold | 38 | 32 48 40 36 38 39 38 | 50.23 | 1.10 | 1.76 | 38 to 39 | 49.72 to 50.33 |
+| ss_hot | 55 | 32 48 56 52 54 55 | 50.16 | 1.00 | 1.69 | 55 to 56 | 49.72 to 50.26 |
+| ff_cold | 5 | 32 16 8 4 6 5 | 50.15 | 1.00 | 2.35 | 5 to 6 | 49.39 to 50.26 |
+| ff_hot | 17 | 32 16 24 20 18 17 | 50.21 | 1.00 | 2.27 | 17 to 18 | 49.50 to 50.32 |
+
+The overshoot bench also drives the pad to -0.4 V with vdd at 1.98 V. No row judges that case: the largest switch voltage is 2.38 V, above 1.98 V, so the pad's own clamp must keep undershoot within the limit that the datasheet will state. Every block's shortest bench was also run at the six crossings of process against the passive sets and of temperature against supply (`make crossings`); every figure met its budget, and doc/crossings.rst lists them.
+
+![becat_array as drawn](doc/becat_array.png)
 
 ## Use
 
@@ -57,7 +63,7 @@ make check         # builds everything, runs the unit tests, then signoff run on
 
 The project needs the tool `signoff`, which is the project's sign-off: `make check` runs `signoff run` on every configuration in `signoff/`. Its last line is the verdict, and only SIGNOFF PASS is signed off. This revision ends SIGNOFF OPEN: every row that is not met and every part not yet built is listed in `signoff/pending`, and CI prints that list.
 
-Other targets: `make comparator-offset` (input-referred offset and decision time in both input orders, `COMPARATOR_CORNER=ss_cold` for another corner), `make reference-bench`, `make driver-bench` (and their `-corners` forms), `make ctrl-test` (the logic on the RTL and on its kit-cell netlist in Icarus). The tools are ngspice 45 with its d_cosim link to Icarus Verilog, xschem, Yosys, Python 3 and the SKY130 kit under `PDK_ROOT`.
+Other targets: `make layout` (draws becat_array, prints its area and writes its wiring include), `make layout-extract` (LVS match and extracted netlist through `signoff extract`), `make layout-picture` (doc/becat_array.png, with `PYTHON_EXE` set to a Python that has KLayout's module), `make replica-bit-weights` (the replica bank's bit weights, `REPLICA_CORNER=tt` for another corner than ss_cold), `make crossings` (each block's shortest bench at the six crossings, outside CI), `make comparator-offset` (input-referred offset and decision time in both input orders, `COMPARATOR_CORNER=ss_cold` for another corner), `make reference-bench`, `make driver-bench` (and their `-corners` forms), `make ctrl-test` (the logic on the RTL and on its kit-cell netlist in Icarus). `make lock` refreshes the committed copies of the locked limits from the shared lock beside the project; it is not part of the build, so signoff's lock check compares what is committed. The tools are ngspice 45 with its d_cosim link to Icarus Verilog, xschem, Yosys, Magic, Netgen, KLayout, Python 3 and the SKY130 kit under `PDK_ROOT`.
 
 ## Ports
 
@@ -76,17 +82,26 @@ Other targets: `make comparator-offset` (input-referred offset and decision time
 
 | Block | Source | Content |
 |---|---|---|
-| becat_leg | `xschem/becat_leg.sch` | res_generic_po (W = 2 um) on the pad side, two stacked nfet_01v8 of 0.42 um fingers to vss, upper gate at vdd |
+| becat_leg | `xschem/becat_leg.sch` | res_generic_po (W = 2 um) on the pad side, two stacked nfet_01v8 of 2 um fingers, upper gate at vdd, lower source on its own port (vss or vss_replica) |
 | becat_driver | `xschem/becat_driver.sch` | non-inverting inverter pair with hvt pull-ups, sized by finger count |
 | becat_reference | `xschem/becat_reference.sch` | res_high_po string of two 4.98 kohm halves, gated at both ends, 1.47 pF MIM on the tap, tap held at vdd when off |
 | becat_comparator | `xschem/becat_comparator.sch` | StrongARM latch with a 32 um2 input pair, NAND SR latch behind two inverters a side, zq through 2.3 kohm and a MIM that copy the tap's source network |
-| becat_array | `spice/becat_array.spice` | base leg of 16 units, 30 thermometer legs R = (65-n)(64-n), always-on half-LSB element, bank of 63 one-LSB units, replica of the 50 ohm setting and its bank at 8 times the impedance |
-| becat_network | `spice/becat_network.spice` | the array with a driver on every gate net |
+| becat_array | `spice/becat_array.spice`, drawn by `layout/becat_array.tcl` | base leg of 16 units, half-LSB element of 4 segments, 30 thermometer legs R = (65-n)(64-n) (leg 29 as two elements), main bank of 4-LSB units (bit 1 as 2 and bit 0 as 4 in series), replica at 8 times the impedance: base as 6 strings of 3 base units, 4 leg elements of 2 segments, bank bits of 4, 8, 16 and 32 bank units in series; the replica's sources on vss_replica |
+| becat_network | `spice/becat_network.spice` | the array with a driver on every gate net and the drawn wiring resistance (`build/layout/becat_array_wiring.spice`, written by the layout script) at pad, zq, vss and vss_replica, where vss_replica joins vss |
 | becat_ctrl | `rtl/becat_ctrl.sv` | input clock gate, pd reset synchroniser, wake-up sequencer, 6-bit SAR (trial on the rising edge, decision on the falling edge), setting decoder |
 | becat | `spice/becat.spice` | the assembly |
 
 The calibration bench co-simulates `becat_ctrl` in Icarus through ngspice's d_cosim (`spice/becat_ctrl_cosim.spice`, kit-cell buffers on every bridge). The power-down bench simulates the logic as its Yosys netlist of sky130_fd_sc_hd cells in transistors (`build/synth/becat_ctrl.spice`, written by `scripts/verilog_to_spice.py`).
 
+becat_array is drawn by one Magic Tcl script as a single band of 2 um poly stripes: each column holds segments from its lower and its upper edge, each element's switch stack sits at the edge by its last segment, main and replica base units share one common-centroid group, and the replica's bank and leg segments are interdigitated with their main counterparts. A dummy stripe tied to vss ends the band at each side, and a substrate ring on vss surrounds it. Pad and vss run on metal4 and metal5 plates over the array, zq and vss_replica on their own strips. The script reads only the segment lengths from `spice/becat_array.spice`, writes `build/layout/becat_array.gds` (never committed) and the wiring include, and labels every stack's drain and middle net in the top cell so that the benches can probe them on the extracted netlist. Each group of segments has one length in the main network and the replica, and none is under 50 um (a test reads the extracted netlist).
+
+## Configurations
+
+| Configuration | Kind | Content |
+|---|---|---|
+| `signoff/becat.toml` | models | every row of the macro, with becat_array as its extracted layout; planted fault: the array's upper gates on a code net (`tests/faults/upper_gate_from_code.patch`, caught by overshoot_stress) |
+| `signoff/becat_array.toml` | analog | DRC, LVS and extraction of becat_array, and array_r50; planted fault: the pad label on a zq riser (`tests/faults/pad_label_on_zq.patch`, caught by LVS) |
+
 ## Documents
 
-`doc/design_review.rst` lists the review's findings with the row, bench or test that covers each, and what is not covered yet. `doc/failures.rst` keeps each design failure met so far, with its cause and fix.
+`doc/design_review.rst` lists the review's findings with the row, bench or test that covers each, and what is not covered yet. `doc/failures.rst` keeps each design failure met so far, with its cause and fix. `doc/crossings.rst` holds every figure of the crossing runs.
