@@ -1,7 +1,3 @@
-# becat_array: leg array, bank and replica as one band of poly stripe columns
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/becat_array.tcl
-# env: BECAT_ARRAY_SPICE (lengths), BECAT_LAYOUT_DIR (output folder)
-
 # typical sheet resistance (ohm/sq) and one cut (ohm), the kit's figures
 array set sheet_ohm {metal1 0.124 metal2 0.124 metal3 0.046 metal4 0.046 metal5 0.0275}
 array set cut_ohm {mcon 9.3 via1 4.5 via2 3.41 via3 3.41 via4 0.38}

@@ -1,4 +1,4 @@
-# becat_array drawn by layout/becat_array.tcl: make layout, make layout-extract, make layout-picture
+# becat_array drawn by layout/becat_array.tcl
 LAYOUT_MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 layout: build/layout/becat_array.gds

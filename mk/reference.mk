@@ -6,7 +6,7 @@ define block_bench
 	@printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > build/bench/$(1)/$(2)/.spiceinit
 	sh benches/corner.sh $(2) benches/$(1).sp $(CURDIR) > build/bench/$(1)/$(2)/deck.sp
 	cd build/bench/$(1)/$(2) && ngspice -b deck.sp > run.log 2>&1
-	@grep -E '^[a-z_]+ = ' build/bench/$(1)/$(2)/run.log | tee build/bench/$(1)/$(2)/figures.txt | sed 's/^/$(2) /'
+	@grep -E '^[a-z_0-9]+ = ' build/bench/$(1)/$(2)/run.log | tee build/bench/$(1)/$(2)/figures.txt | sed 's/^/$(2) /'
 	@! grep -qE 'failed|Error|= *$$' build/bench/$(1)/$(2)/run.log || { echo "$(1) at $(2): a measurement failed, see build/bench/$(1)/$(2)/run.log"; exit 1; }
 endef
 

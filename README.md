@@ -50,6 +50,8 @@ The calibration bench found these codes (nominal 27 of 63 at tt) and printed the
 | ff_cold | 5 | 32 16 8 4 6 5 | 50.15 | 1.00 | 2.35 | 5 to 6 | 49.39 to 50.26 |
 | ff_hot | 17 | 32 16 24 20 18 17 | 50.21 | 1.00 | 2.27 | 17 to 18 | 49.50 to 50.32 |
 
+The replica bank's bits, run as a block on the schematic at ss_cold (`make replica-bit-weights`), weigh 1, 1.962, 3.924, 7.749, 15.50 and 30.98 times bit 0. Against the main bank's bits over 8, bits 0 to 2 read 3.2, 1.3 and 1.3% strong, because their single and double fingers cannot take the ideal 3/8, 3/4 and 3/2; bits 3 to 5 agree within 0.02%.
+
 The overshoot bench also drives the pad to -0.4 V with vdd at 1.98 V. No row judges that case: the largest switch voltage is 2.38 V, above 1.98 V, so the pad's own clamp must keep undershoot within the limit that the datasheet will state. Every block's shortest bench was also run at the six crossings of process against the passive sets and of temperature against supply (`make crossings`); every figure met its budget, and doc/crossings.rst lists them.
 
 ![becat_array as drawn](doc/becat_array.png)
@@ -93,7 +95,7 @@ Other targets: `make layout` (draws becat_array, prints its area and writes its 
 
 The calibration bench co-simulates `becat_ctrl` in Icarus through ngspice's d_cosim (`spice/becat_ctrl_cosim.spice`, kit-cell buffers on every bridge). The power-down bench simulates the logic as its Yosys netlist of sky130_fd_sc_hd cells in transistors (`build/synth/becat_ctrl.spice`, written by `scripts/verilog_to_spice.py`).
 
-becat_array is drawn by one Magic Tcl script as a single band of 2 um poly stripes: each column holds segments from its lower and its upper edge, each element's switch stack sits at the edge by its last segment, main and replica base units share one common-centroid group, and the replica's bank and leg segments are interdigitated with their main counterparts. A dummy stripe tied to vss ends the band at each side, and a substrate ring on vss surrounds it. Pad and vss run on metal4 and metal5 plates over the array, zq and vss_replica on their own strips. The script reads only the segment lengths from `spice/becat_array.spice`, writes `build/layout/becat_array.gds` (never committed) and the wiring include, and labels every stack's drain and middle net in the top cell so that the benches can probe them on the extracted netlist. Each group of segments has one length in the main network and the replica, and none is under 50 um (a test reads the extracted netlist).
+becat_array is drawn by one Magic Tcl script as a single band of 2 um poly stripes: each column holds segments from its lower and its upper edge, each element's switch stack sits at the edge by its last segment, main and replica base units share one common-centroid group, and the replica's bank and leg segments are interdigitated with their main counterparts. A dummy stripe tied to vss ends the band at each side, and a substrate ring on vss surrounds it. Pad and vss run on metal4 and metal5 plates over the array, zq and vss_replica on their own strips. The script reads only the segment lengths from `spice/becat_array.spice`, writes `build/layout/becat_array.gds` (never committed) and the wiring include, and labels every stack's drain and middle net in the top cell so that the benches can probe them on the extracted netlist. The base and bank segments each have one length in both networks, the replica's leg segments one length, and no segment is under 50 um (a test reads the extracted netlist).
 
 ## Configurations
 
