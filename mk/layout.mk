@@ -12,8 +12,10 @@ build/layout/becat_array.gds build/layout/becat_array_wiring.spice &: layout/bec
 	@grep -q '^area = ' build/layout/becat_array.log && test -s build/layout/becat_array.gds && \
 	  test -s build/layout/becat_array_wiring.spice || { echo "layout: see build/layout/becat_array.log"; exit 1; }
 
-# LVS match and extracted netlist in seconds
-layout-extract: build/layout/becat_array.gds build/schematic/becat_array.spice
+# LVS match and the extracted array as signoff simulates it, in seconds
+layout-extract: build/extracted/becat_array.spice
+
+build/extracted/becat_array.spice: build/layout/becat_array.gds build/schematic/becat_array.spice
 	signoff extract signoff/becat_array.toml becat_array
 
 layout-picture: build/layout/becat_array.gds scripts/plot_layout.py

@@ -6,9 +6,5 @@ build/schematic/becat_array.spice: spice/becat_array.spice build/xschem/becat_le
 # the drawn array and its wiring include, which every bench of the array reads
 build: build/schematic/becat_array.spice build/layout/becat_array.gds
 
-# the extracted array, as signoff simulates it, for runs outside signoff
-build/extracted/becat_array.spice: build/layout/becat_array.gds build/schematic/becat_array.spice
-	signoff extract signoff/becat_array.toml becat_array
-
 # the segment-length test reads the extracted array
 test: build/extracted/becat_array.spice
