@@ -28,7 +28,7 @@ rsetting1 high setting1 1k
 rsetting0 high setting0 1k
 
 xdut pad zq vdd 0 clk pd setting4 setting3 setting2 setting1 setting0 ready
-+ code5 code4 code3 code2 code1 code0 becat
++ code5 code4 code3 code2 code1 code0 range_error becat
 
 * the chip's logic inputs on every output, on a supply of their own
 vchip chip 0 {vdd}
@@ -39,6 +39,7 @@ xload_code3 code3 0 0 chip chip code3_load sky130_fd_sc_hd__buf_2
 xload_code2 code2 0 0 chip chip code2_load sky130_fd_sc_hd__buf_2
 xload_code1 code1 0 0 chip chip code1_load sky130_fd_sc_hd__buf_2
 xload_code0 code0 0 0 chip chip code0_load sky130_fd_sc_hd__buf_2
+xload_range_error range_error 0 0 chip chip range_error_load sky130_fd_sc_hd__buf_2
 
 * sparse solver, device bypass and a 5 ns step ceiling: they cut a run at tt
 * on the extracted array's 1442 switch fingers from 245 to 86 s of CPU and

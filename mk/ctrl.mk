@@ -22,7 +22,7 @@ build/ctrl/rtl.vvp: tests/ctrl/becat_ctrl_tb.sv $(CTRL_RTL)
 
 build/ctrl/netlist.vvp: tests/ctrl/becat_ctrl_tb.sv build/synth/becat_ctrl.v
 	@mkdir -p $(@D)
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -DGATE_LEVEL -o $@ $^ $(CTRL_CELL_MODELS)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ $^ $(CTRL_CELL_MODELS)
 
 # the pass line is required as well as the exit status, so a bench that
 # stops early cannot pass

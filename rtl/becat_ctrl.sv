@@ -5,6 +5,7 @@ module becat_ctrl (
     input  logic        decision,
     output logic        ready,
     output logic [5:0]  code,
+    output logic        range_error,
     output logic [29:0] leg,
     output logic [5:0]  bank,
     output logic [5:0]  trial,
@@ -23,7 +24,8 @@ module becat_ctrl (
 
     // input clock gate
     // clk is stopped here while pd is high, so no flip-flop or clock-gate
-    // cell below toggles in power-down even with clk running.
+    // cell below toggles in power-down even with clk running. It opens on
+    // the first rising clk edge after pd falls.
     becat_clock_input clock_input (
         .clock      (clk),
         .stop       (pd),
@@ -60,6 +62,7 @@ module becat_ctrl (
             active <= 1'b0;
             ready  <= 1'b0;
             code   <= 6'd0;
+            range_error <= 1'b0;
         end else if (!ready) begin
             step <= step + 4'd1;
             if (step == 4'd0) begin
@@ -75,6 +78,8 @@ module becat_ctrl (
             if (step == 4'd9) begin
                 active <= 1'b0;
                 ready  <= 1'b1;
+                range_error <= {code[5:1], decision} == 6'd0
+                            || {code[5:1], decision} == 6'd63;
             end
         end
 
@@ -101,12 +106,24 @@ module becat_clock_input (
     input  logic stop,
     output logic gated_clock
 );
+    logic stop_held;
+
+    // stop held until clock is low
+    // Without it, stop falling while clock is high opens the gate at once:
+    // that rising edge comes with the synchroniser's reset release, a
+    // recovery race that the rtl won and the netlist lost, so calibration
+    // ended one cycle early or not. With the hold the first edge is the
+    // next rising clock edge in either phase. With stop high, b1 holds the
+    // output high whatever clock does. The loop runs through one kit cell:
+    // static timing must cut it at a1 and stop clk as a clock at x.
 `ifdef SYNTHESIS
+    sky130_fd_sc_hd__a21o_1 hold (.A1(stop_held), .A2(clock), .B1(stop), .X(stop_held));
     // clk reaches only the b input: with stop high its pull-down stack is
     // open and the output stays low
-    sky130_fd_sc_hd__and2b_1 gate (.A_N(stop), .B(clock), .X(gated_clock));
+    sky130_fd_sc_hd__and2b_1 gate (.A_N(stop_held), .B(clock), .X(gated_clock));
 `else
-    assign gated_clock = clock & ~stop;
+    assign stop_held = stop | (stop_held & clock);
+    assign gated_clock = clock & ~stop_held;
 `endif
 endmodule
 

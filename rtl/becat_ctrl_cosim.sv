@@ -3,7 +3,7 @@
 module becat_ctrl_cosim (
     input  logic [7:0]  inputs,
     output logic [29:0] legs,
-    output logic [21:0] outputs
+    output logic [22:0] outputs
 );
 
     // Bits are taken most significant first, in the order of the
@@ -14,8 +14,9 @@ module becat_ctrl_cosim (
         .pd          (inputs[6]),
         .setting     (inputs[5:1]),
         .decision    (inputs[0]),
-        .ready       (outputs[21]),
-        .code        (outputs[20:15]),
+        .ready       (outputs[22]),
+        .code        (outputs[21:16]),
+        .range_error (outputs[15]),
         .leg         (legs),
         .bank        (outputs[14:9]),
         .trial       (outputs[8:3]),

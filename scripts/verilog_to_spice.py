@@ -189,7 +189,12 @@ def convert(verilog, spice_library, liberty, top, expected_ports=None):
     if len(set(port_nodes)) != len(port_nodes):
         raise NetlistError("port names collide after expansion")
     if expected_ports is not None and port_nodes != expected_ports:
-        raise NetlistError("port order differs from the co-simulation view")
+        position = next((index for index, (ours, theirs) in enumerate(zip(port_nodes, expected_ports))
+                         if ours != theirs), min(len(port_nodes), len(expected_ports)))
+        ours = port_nodes[position] if position < len(port_nodes) else "nothing"
+        theirs = expected_ports[position] if position < len(expected_ports) else "nothing"
+        raise NetlistError(f"port order differs from the co-simulation view at port {position + 1}: "
+                           f"{ours} against {theirs}")
 
     used = set(port_nodes)
 

@@ -1,5 +1,5 @@
 .subckt becat_ctrl vdd vss clk pd setting4 setting3 setting2 setting1 setting0 decision
-+ ready code5 code4 code3 code2 code1 code0 leg29 leg28 leg27 leg26 leg25 leg24 leg23
++ ready code5 code4 code3 code2 code1 code0 range_error leg29 leg28 leg27 leg26 leg25 leg24 leg23
 + leg22 leg21 leg20 leg19 leg18 leg17 leg16 leg15 leg14 leg13 leg12 leg11 leg10 leg9
 + leg8 leg7 leg6 leg5 leg4 leg3 leg2 leg1 leg0 bank5 bank4 bank3 bank2 bank1 bank0
 + trial5 trial4 trial3 trial2 trial1 trial0 replica_on reference_on compare
@@ -34,7 +34,7 @@ alogic [ clk_digital pd_digital setting4_digital setting3_digital setting2_digit
 + leg11_digital leg10_digital leg9_digital leg8_digital leg7_digital leg6_digital
 + leg5_digital leg4_digital leg3_digital leg2_digital leg1_digital leg0_digital
 + ready_digital code5_digital code4_digital code3_digital code2_digital code1_digital
-+ code0_digital bank5_digital bank4_digital bank3_digital bank2_digital bank1_digital
++ code0_digital range_error_digital bank5_digital bank4_digital bank3_digital bank2_digital bank1_digital
 + bank0_digital trial5_digital trial4_digital trial3_digital trial2_digital
 + trial1_digital trial0_digital replica_on_digital reference_on_digital compare_digital ] becat_ctrl_logic
 
@@ -45,7 +45,7 @@ aoutput [ leg29_digital leg28_digital leg27_digital leg26_digital leg25_digital
 + leg12_digital leg11_digital leg10_digital leg9_digital leg8_digital leg7_digital
 + leg6_digital leg5_digital leg4_digital leg3_digital leg2_digital leg1_digital
 + leg0_digital ready_digital code5_digital code4_digital code3_digital code2_digital
-+ code1_digital code0_digital bank5_digital bank4_digital bank3_digital bank2_digital
++ code1_digital code0_digital range_error_digital bank5_digital bank4_digital bank3_digital bank2_digital
 + bank1_digital bank0_digital trial5_digital trial4_digital trial3_digital
 + trial2_digital trial1_digital trial0_digital replica_on_digital reference_on_digital
 + compare_digital ]
@@ -55,7 +55,7 @@ aoutput [ leg29_digital leg28_digital leg27_digital leg26_digital leg25_digital
 + leg11_bridged leg10_bridged leg9_bridged leg8_bridged leg7_bridged leg6_bridged
 + leg5_bridged leg4_bridged leg3_bridged leg2_bridged leg1_bridged leg0_bridged
 + ready_bridged code5_bridged code4_bridged code3_bridged code2_bridged code1_bridged
-+ code0_bridged bank5_bridged bank4_bridged bank3_bridged bank2_bridged bank1_bridged
++ code0_bridged range_error_bridged bank5_bridged bank4_bridged bank3_bridged bank2_bridged bank1_bridged
 + bank0_bridged trial5_bridged trial4_bridged trial3_bridged trial2_bridged
 + trial1_bridged trial0_bridged replica_on_bridged reference_on_bridged compare_bridged ] becat_ctrl_output
 .model becat_ctrl_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
@@ -69,6 +69,7 @@ xoutput_code3 code3_bridged vss vss vdd vdd code3 sky130_fd_sc_hd__buf_1
 xoutput_code2 code2_bridged vss vss vdd vdd code2 sky130_fd_sc_hd__buf_1
 xoutput_code1 code1_bridged vss vss vdd vdd code1 sky130_fd_sc_hd__buf_1
 xoutput_code0 code0_bridged vss vss vdd vdd code0 sky130_fd_sc_hd__buf_1
+xoutput_range_error range_error_bridged vss vss vdd vdd range_error sky130_fd_sc_hd__buf_1
 xoutput_leg29 leg29_bridged vss vss vdd vdd leg29 sky130_fd_sc_hd__buf_1
 xoutput_leg28 leg28_bridged vss vss vdd vdd leg28 sky130_fd_sc_hd__buf_1
 xoutput_leg27 leg27_bridged vss vss vdd vdd leg27 sky130_fd_sc_hd__buf_1

@@ -1,6 +1,11 @@
 yosys -import
 
 set liberty $::env(PDK_ROOT)/$::env(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+# the logic bench writes its own copy
+set netlist build/synth/becat_ctrl.v
+if {[info exists ::env(BECAT_SYNTH_NETLIST)]} {
+    set netlist $::env(BECAT_SYNTH_NETLIST)
+}
 
 # kit cells placed by hand stay black boxes
 read_liberty -lib $liberty
@@ -22,4 +27,4 @@ opt_clean -purge
 
 check -assert
 stat -liberty $liberty
-write_verilog -noattr -noexpr -nohex -nodec build/synth/becat_ctrl.v
+write_verilog -noattr -noexpr -nohex -nodec $netlist

@@ -13,6 +13,7 @@ module becat_ctrl_tb;
     logic        decision;
     logic        ready;
     logic [5:0]  code;
+    logic        range_error;
     logic [29:0] leg;
     logic [5:0]  bank;
     logic [5:0]  trial;
@@ -38,6 +39,7 @@ module becat_ctrl_tb;
         .decision    (decision),
         .ready       (ready),
         .code        (code),
+        .range_error (range_error),
         .leg         (leg),
         .bank        (bank),
         .trial       (trial),
@@ -83,20 +85,21 @@ module becat_ctrl_tb;
         checks++;
         if (!condition) begin
             errors++;
-            $display("error at %0t: %s (ready %b code %b trial %b bank %b leg %h ref %b rep %b cmp %b)",
-                     $time, what, ready, code, trial, bank, leg, reference_on, replica_on, compare);
+            $display("error at %0t: %s (ready %b code %b range %b trial %b bank %b leg %h ref %b rep %b cmp %b)",
+                     $time, what, ready, code, range_error, trial, bank, leg, reference_on,
+                     replica_on, compare);
         end
     endtask
 
     task automatic check_known(input string what);
         // icarus gets $isunknown wrong on a concatenation, so reduce it instead
-        check((^{ready, code, leg, bank, trial, replica_on, reference_on, compare}) !== 1'bx,
+        check((^{ready, code, range_error, leg, bank, trial, replica_on, reference_on, compare}) !== 1'bx,
               {what, ": output unknown"});
     endtask
 
     task automatic check_off(input string what);
         check_known(what);
-        check({ready, code, leg, bank, trial, replica_on, reference_on, compare} == '0,
+        check({ready, code, range_error, leg, bank, trial, replica_on, reference_on, compare} == '0,
               {what, ": outputs not all low"});
     endtask
 
@@ -111,63 +114,48 @@ module becat_ctrl_tb;
         pd = 1'b0;
     endtask
 
-    // pd falling with clk high
-    // The input clock gate opens while clk is high, so pd's fall is also a
-    // rising edge of the gated clock, at the instant the synchroniser leaves
-    // reset. The RTL counts it and every step comes one clk edge early: ready
-    // rises on the 11th rising clk edge after pd falls, against the 12th with
-    // clk low. In the kit cells it is a reset recovery race, so the netlist
-    // may take either count, but every step must follow the one it took.
+    // ready rises on the 12th rising clk edge after pd falls, in either clk
+    // phase: the input clock gate holds its stop until clk is low, so pd
+    // falling with clk high is no clock edge
     task automatic calibrate(input logic [5:0] code_target, input logic [4:0] new_setting,
                              input bit clock_high = 1'b0, input real delay = PERIOD / 4);
         logic [5:0] expected;
-        int early;
-        int step_edge;
         target = code_target;
         compare_pulses = 0;
         late_compares = 0;
-        early = clock_high ? 1 : 0;
         release_pd(clock_high, delay);
 
         for (int edge_count = 1; edge_count <= 14; edge_count++) begin
             @(posedge clk);
-            // the same step as edge_count of a release with clk low
-            step_edge = edge_count + early;
-            if (step_edge == 7)
+            if (edge_count == 7)
                 setting = new_setting;
             #(SETTLE);
-`ifdef GATE_LEVEL
-            // the wake step shows which count the netlist took
-            if (clock_high && edge_count == 2) begin
-                early = reference_on ? 1 : 0;
-                step_edge = edge_count + early;
-            end
-`endif
             check_known($sformatf("edge %0d", edge_count));
-            check(ready == (step_edge >= 12),
+            check(ready == (edge_count >= 12),
                   $sformatf("ready after edge %0d, pd fell with clk %s", edge_count,
                             clock_high ? "high" : "low"));
-            check(reference_on == (step_edge >= 3 && step_edge < 12),
+            check(reference_on == (edge_count >= 3 && edge_count < 12),
                   $sformatf("reference_on after edge %0d", edge_count));
             check(replica_on == reference_on, "replica_on differs from reference_on");
             check(trial == (reference_on ? code : 6'd0), "trial does not follow code");
             check(bank == (ready ? code : 6'd0), "bank does not follow ready");
-            if (step_edge >= 3 && step_edge <= 6)
+            if (edge_count >= 3 && edge_count <= 6)
                 check(code == 6'b100000, $sformatf("wake trial after edge %0d", edge_count));
-            if (step_edge >= 7 && step_edge <= 11) begin
+            if (edge_count >= 7 && edge_count <= 11) begin
                 // bits decided so far, next bit on trial
-                int decided = step_edge - 6;
+                int decided = edge_count - 6;
                 expected = (target >> (6 - decided)) << (6 - decided);
                 expected[5 - decided] = 1'b1;
                 check(code == expected, $sformatf("search trial after edge %0d", edge_count));
             end
-            if (step_edge < 12)
+            if (edge_count < 12) begin
                 check(leg == '0, "legs on before ready");
+                check(!range_error, "range_error before ready");
+            end else
+                check(range_error == (target == 6'd0 || target == 6'd63),
+                      $sformatf("range_error %b for code %0d", range_error, target));
         end
 
-        if (clock_high)
-            $display("pd fell %0.0f ns into the clk high phase: ready on rising clk edge %0d",
-                     delay, 12 - early);
         check(code == target, $sformatf("final code %0d for target %0d", code, target));
         check(leg == thermometer(setting), "legs after ready");
         check(compare_pulses == 9, $sformatf("%0d comparator pulses", compare_pulses));
@@ -200,6 +188,8 @@ module becat_ctrl_tb;
             #(5 * PERIOD);
             check(code == targets[i] && trial == 0 && !compare && !reference_on,
                   "core not stopped after ready");
+            check(range_error == (targets[i] == 6'd0 || targets[i] == 6'd63),
+                  "range_error not held after ready");
             power_down($sformatf("pd after calibration %0d", i));
             #(2 * PERIOD);
         end

@@ -6,6 +6,7 @@ import unittest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "scripts"))
 import verilog_to_spice  # noqa: E402
 
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
                    "libs.ref", "sky130_fd_sc_hd")
 CELLS = os.path.join(KIT, "spice", "sky130_fd_sc_hd.spice")
@@ -62,8 +63,10 @@ class ConvertTest(unittest.TestCase):
 
     def test_port_order_checked(self):
         ports = "vdd vss clk pd data0 data1 out1 out0".split()
-        with self.assertRaises(verilog_to_spice.NetlistError):
+        with self.assertRaisesRegex(verilog_to_spice.NetlistError, "port 5: data1 against data0"):
             self.convert(NETLIST, ports)
+        with self.assertRaisesRegex(verilog_to_spice.NetlistError, "port 9: nothing against range_error"):
+            self.convert(NETLIST, ports[:4] + ["data1", "data0", "out1", "out0", "range_error"])
 
     def test_open_input_fails(self):
         with self.assertRaises(verilog_to_spice.NetlistError):
@@ -84,6 +87,37 @@ class ConvertTest(unittest.TestCase):
     def test_assign_fails(self):
         with self.assertRaises(verilog_to_spice.NetlistError):
             self.convert(NETLIST.replace("endmodule", "  assign out[0] = out[1];\nendmodule"))
+
+
+def instance_nodes(path, instance):
+    with open(path) as handle:
+        text = handle.read().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == instance:
+            return words[1:-1]
+    raise AssertionError(f"no instance {instance} in {path}")
+
+
+class MacroPorts(unittest.TestCase):
+    cosim = os.path.join(ROOT, "spice", "becat_ctrl_cosim.spice")
+    macro = os.path.join(ROOT, "spice", "becat.spice")
+
+    def test_range_error_after_code0(self):
+        ports = verilog_to_spice.subckt_ports(self.cosim, "becat_ctrl")
+        self.assertEqual(ports[ports.index("code0") + 1], "range_error")
+        self.assertEqual(verilog_to_spice.subckt_ports(self.macro, "becat")[-2:], ["code0", "range_error"])
+
+    def test_macro_wires_ctrl_by_position(self):
+        ports = verilog_to_spice.subckt_ports(self.cosim, "becat_ctrl")
+        nodes = instance_nodes(self.macro, "xctrl")
+        self.assertEqual(len(nodes), len(ports))
+        for name in ("vdd", "vss", "clk", "pd", "ready", "code0", "range_error", "decision", "compare"):
+            self.assertEqual(nodes[ports.index(name)], name)
+
+    def test_missing_subcircuit_fails(self):
+        with self.assertRaises(verilog_to_spice.NetlistError):
+            verilog_to_spice.subckt_ports(self.cosim, "nocell")
 
 
 if __name__ == "__main__":
