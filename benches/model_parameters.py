@@ -1,0 +1,358 @@
+import argparse
+import math
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+LEG_LONG = (200.0, 12)       # length um, fingers
+LEG_SHORT = (50.0, 1)
+WIRING_CURRENT = 1e-3
+# the switch stack sees up to about 0.12 V in the array (leg 0 at ss_hot)
+STACK_FIT_MAX = 0.15
+# the poly is read where the replica and the pad sit
+POLY_FIT_MIN = 0.2
+FIT_TOLERANCE = 0.01
+# comparator staircase, as in benches/model_comparator.sp
+STAIR_PERIOD = 100e-9
+STAIR_LEVELS = 32
+STAIR_WARM = 2
+STAIR_SPAN = 4e-3
+STAIR_STEP = 0.25e-3
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+NAMES = [
+    "segment_ohm_per_um",
+    "segment_voltage_coefficient",
+    "stack_g1",
+    "stack_g2",
+    "comparator_offset",
+    "reference_ratio",
+    "wiring_pad_ohm",
+    "wiring_vss_ohm",
+    "wiring_zq_ohm",
+    "wiring_vss_replica_ohm",
+]
+
+
+class ModelError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    """Reads an ngspice wrdata table (wr_singlescale, wr_vecnames).
+
+    Returns a dict of lists keyed by the header's names; every name in
+    columns must be there and every row must be numbers of the header's
+    width.
+    """
+    if not os.path.isfile(path):
+        raise ModelError(f"no table {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise ModelError(f"{path} is empty")
+    header = lines[0]
+    for name in columns:
+        if name not in header:
+            raise ModelError(f"{path} has no column {name}")
+    table = {name: [] for name in header}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(header):
+            raise ModelError(f"{path} line {number} has {len(words)} values, not {len(header)}")
+        for name, word in zip(header, words):
+            try:
+                value = float(word)
+            except ValueError:
+                raise ModelError(f"{path} line {number}: '{word}' is not a number") from None
+            if not math.isfinite(value):
+                raise ModelError(f"{path} line {number}: '{word}' is not finite")
+            table[name].append(value)
+    if len(lines) < 3:
+        raise ModelError(f"{path} holds fewer than two rows")
+    return table
+
+
+def read_figures(text, names):
+    """Takes 'name = number' lines for each of names from a log's text."""
+    figures = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0] in names:
+            try:
+                figures[words[0]] = float(words[2])
+            except ValueError:
+                raise ModelError(f"'{line}' has no number") from None
+    for name in names:
+        if name not in figures:
+            raise ModelError(f"no figure {name}")
+    return figures
+
+
+def fit_line(xs, ys):
+    """Least squares y = a + b x; returns (a, b)."""
+    count = len(xs)
+    if count < 2:
+        raise ModelError("a line needs two points")
+    mean_x = sum(xs) / count
+    mean_y = sum(ys) / count
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise ModelError("a line needs two distinct x")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return mean_y - slope * mean_x, slope
+
+
+def fit_triode(voltages, currents):
+    """Least squares i = g1 v - g2 v^2 through the origin; returns (g1, g2)."""
+    if len(voltages) < 3:
+        raise ModelError("the stack fit needs three points")
+    s2 = sum(v ** 2 for v in voltages)
+    s3 = sum(v ** 3 for v in voltages)
+    s4 = sum(v ** 4 for v in voltages)
+    t1 = sum(v * i for v, i in zip(voltages, currents))
+    t2 = sum(v * v * i for v, i in zip(voltages, currents))
+    determinant = s2 * s4 - s3 * s3
+    if determinant <= 0:
+        raise ModelError("the stack fit has too few distinct voltages")
+    g1 = (t1 * s4 - t2 * s3) / determinant
+    a2 = (s2 * t2 - s3 * t1) / determinant
+    return g1, -a2
+
+
+def fit_leg(table):
+    """Poly resistance per um against node voltage, and the stack per finger.
+
+    Returns (ohm_per_um, voltage_coefficient, g1, g2, worst relative
+    residual of the stack fit).
+    """
+    voltages = []
+    ohms_per_um = []
+    stack_v = []
+    stack_i = []
+    for cell, (length, fingers) in (("long", LEG_LONG), ("short", LEG_SHORT)):
+        for pad, current, drain in zip(table["v(pad)"], table[f"i(vsense_{cell})"], table[f"v(x{cell}.drain)"]):
+            # the sense source carries the cell's current out of the pad node
+            current = abs(current)
+            if pad <= 0 or current <= 0:
+                continue
+            if pad >= POLY_FIT_MIN and cell == "long":
+                voltages.append(pad)
+                ohms_per_um.append((pad - drain) / current / length)
+            if 0 < drain <= STACK_FIT_MAX:
+                stack_v.append(drain)
+                stack_i.append(current / fingers)
+    if len(voltages) < 2:
+        raise ModelError(f"the leg run has no points above {POLY_FIT_MIN} V for the poly")
+    base, slope = fit_line(voltages, ohms_per_um)
+    if base <= 0:
+        raise ModelError(f"poly resistance per um {base} is not positive")
+    g1, g2 = fit_triode(stack_v, stack_i)
+    if g1 <= 0:
+        raise ModelError(f"stack conductance {g1} per finger is not positive")
+    residual = max(abs(g1 * v - g2 * v * v - i) / i for v, i in zip(stack_v, stack_i))
+    return base, slope / base, g1, g2, residual
+
+
+def wiring(table):
+    """Bus resistances from the wiring run: volts over the 1 mA forced."""
+    values = {}
+    for name, column in (("wiring_pad_ohm", "v(wire_pad)"), ("wiring_zq_ohm", "v(wire_zq)"),
+                         ("wiring_vss_ohm", "v(wire_vss)"), ("wiring_vss_replica_ohm", "v(wire_vss_replica)")):
+        ohm = table[column][0] / WIRING_CURRENT
+        if not 0 <= ohm < 100:
+            raise ModelError(f"{name} {ohm} is not a bus resistance")
+        values[name] = ohm
+    return values
+
+
+def stair_level(cycle):
+    """Offset of zq from the tap during a cycle of the staircase."""
+    position = max(cycle - STAIR_WARM, 0)
+    return -STAIR_SPAN + STAIR_STEP * max(STAIR_LEVELS - abs(position - STAIR_LEVELS), 0)
+
+
+def comparator_trip(times, decisions, supply):
+    """Trip offset of zq against the tap from the staircase run.
+
+    The decision of cycle k is read just before the clock edge that ends
+    it. It must be low at the bottom, rise once on the way up and fall once
+    on the way down; the trip is the mean of the two midpoints.
+    """
+    if supply <= 0:
+        raise ModelError("no supply for the decision levels")
+    cycles = STAIR_WARM + 2 * STAIR_LEVELS + 1
+    bits = []
+    index = 0
+    for cycle in range(cycles):
+        sample = (cycle + 1) * STAIR_PERIOD - 1e-9
+        while index + 1 < len(times) and times[index + 1] <= sample:
+            index += 1
+        if not sample - 2e-9 <= times[index] <= sample:
+            raise ModelError(f"the run holds no decision of cycle {cycle}")
+        level = decisions[index]
+        if level > 0.8 * supply:
+            bits.append(1)
+        elif level < 0.2 * supply:
+            bits.append(0)
+        else:
+            raise ModelError(f"cycle {cycle}: decision at {level} V is neither high nor low")
+    if bits[STAIR_WARM] != 0:
+        raise ModelError("the decision is not low at the bottom step")
+    top = STAIR_WARM + STAIR_LEVELS
+    rising = [cycle for cycle in range(STAIR_WARM + 1, top + 1) if bits[cycle] != bits[cycle - 1]]
+    falling = [cycle for cycle in range(top + 1, cycles) if bits[cycle] != bits[cycle - 1]]
+    if len(rising) != 1 or bits[rising[0]] != 1:
+        raise ModelError("the decision does not rise once on the way up")
+    if len(falling) != 1 or bits[falling[0]] != 0:
+        raise ModelError("the decision does not fall once on the way down")
+    up = (stair_level(rising[0]) + stair_level(rising[0] - 1)) / 2
+    down = (stair_level(falling[0]) + stair_level(falling[0] - 1)) / 2
+    return (up + down) / 2
+
+
+def write_parameters(path, values, comments=()):
+    for name in NAMES:
+        if name not in values or not math.isfinite(values[name]):
+            raise ModelError(f"no value for {name}")
+    with open(path, "w") as handle:
+        for comment in comments:
+            handle.write(f"# {comment}\n")
+        for name in NAMES:
+            handle.write(f"{name} = {values[name]:.9e}\n")
+
+
+def read_parameters(path):
+    """Reads a parameter file as becat_model does: every name, numbers only."""
+    if not os.path.isfile(path):
+        raise ModelError(f"no parameter file {path}")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            text = line.strip()
+            if not text or text.startswith("#"):
+                continue
+            name, equals, value = text.partition("=")
+            if not equals or not name.strip() or not value.strip():
+                raise ModelError(f"{path} line {number} is not 'name = number'")
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                raise ModelError(f"{path} line {number}: '{value.strip()}' is not a number") from None
+    for name in NAMES:
+        if name not in values:
+            raise ModelError(f"{path} has no {name}")
+    return values
+
+
+def corner_header(folder, corner):
+    """A header for a run outside signoff, from benches/corner.sh."""
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
+                       "libs.tech", "combined", "sky130.lib.spice")
+    stub = os.path.join(folder, "corner_stub.sp")
+    with open(stub, "w") as handle:
+        handle.write(f"corner\n.lib {kit} tt\n.param vdd=1.8\n")
+    result = subprocess.run(["sh", os.path.join(ROOT, "benches", "corner.sh"), corner, stub, ROOT],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"corner.sh: {result.stderr.strip()}")
+    header = os.path.join(folder, "header.spice")
+    with open(header, "w") as handle:
+        handle.write("\n".join(result.stdout.splitlines()[1:]) + "\n")
+    netlist = os.path.join(folder, "cells.spice")
+    with open(netlist, "w") as handle:
+        for cell in ("becat_comparator", "becat_reference"):
+            path = os.path.join(ROOT, "build", "xschem", f"{cell}.spice")
+            if not os.path.isfile(path):
+                raise ModelError(f"no {path}: run make netlists")
+            handle.write(f".include {path}\n")
+    return header, netlist
+
+
+def run_deck(folder, name, header, netlist):
+    """Writes benches/NAME.sp into folder with its includes, runs ngspice."""
+    with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
+        text = handle.read()
+    text = text.replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_NETLIST", netlist).replace("$ROOT", ROOT)
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    spiceinit = os.path.join(folder, ".spiceinit")
+    if not os.path.exists(spiceinit):
+        with open(spiceinit, "w") as handle:
+            handle.write(SPICEINIT)
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    with open(log) as handle:
+        text = handle.read()
+    if status != 0:
+        raise ModelError(f"ngspice {name}: exit {status}, see {log}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "simulation(s) aborted" in lowered or "no such vector" in lowered:
+            raise ModelError(f"ngspice {name}: {line.strip()}, see {log}")
+    return text
+
+
+def parameters(folder, header, netlist):
+    """Runs the block runs in folder and returns the parameters and notes."""
+    for path in (header, netlist, os.path.join(ROOT, "build", "xschem", "becat_leg.spice"),
+                 os.path.join(ROOT, "build", "layout", "becat_array_wiring.spice")):
+        if not os.path.isfile(path):
+            raise ModelError(f"no {path}")
+    run_deck(folder, "model_leg", header, netlist)
+    leg = read_table(os.path.join(folder, "model_leg.txt"),
+                     ["v(pad)", "i(vsense_long)", "v(xlong.drain)", "i(vsense_short)", "v(xshort.drain)",
+                      "v(wire_pad)", "v(wire_zq)", "v(wire_vss)", "v(wire_vss_replica)"])
+    ohm_per_um, coefficient, g1, g2, residual = fit_leg(leg)
+    if residual > FIT_TOLERANCE:
+        raise ModelError(f"the stack fit misses by {100 * residual:.2f}% up to {STACK_FIT_MAX} V")
+    values = {
+        "segment_ohm_per_um": ohm_per_um,
+        "segment_voltage_coefficient": coefficient,
+        "stack_g1": g1,
+        "stack_g2": g2,
+    }
+    values.update(wiring(leg))
+
+    log = run_deck(folder, "model_comparator", header, netlist)
+    figures = read_figures(log, ["tap_v", "supply_v"])
+    stair = read_table(os.path.join(folder, "model_comparator.txt"), ["time", "v(decision)"])
+    values["comparator_offset"] = comparator_trip(stair["time"], stair["v(decision)"], figures["supply_v"])
+    values["reference_ratio"] = figures["tap_v"] / figures["supply_v"]
+    notes = [f"stack fit up to {STACK_FIT_MAX} V within {100 * residual:.3f}%",
+             f"fitted at vdd {figures['supply_v']:.4g} V"]
+    return values, notes
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(
+        description="parameters of becat_model from block runs, written to FOLDER/model_parameters.txt; "
+                    "under signoff the corner is signoff's, alone --corner's")
+    parser.add_argument("folder")
+    parser.add_argument("--corner", default="tt")
+    options = parser.parse_args(arguments)
+    folder = os.path.abspath(options.folder)
+    os.makedirs(folder, exist_ok=True)
+    try:
+        header = os.environ.get("SIGNOFF_HEADER")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            header, netlist = corner_header(folder, options.corner)
+        values, notes = parameters(folder, header, netlist)
+        path = os.path.join(folder, "model_parameters.txt")
+        write_parameters(path, values, notes)
+    except ModelError as error:
+        print(f"model_parameters: {error}")
+        return 1
+    for name in NAMES:
+        print(f"{name} = {values[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

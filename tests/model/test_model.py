@@ -1,0 +1,275 @@
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import model_parameters  # noqa: E402
+from model_parameters import ModelError  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+# benches/model.py by its path, since this test package is named model too
+specification = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches", "model.py"))
+model = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(model)
+LEG_COLUMNS = ["v(pad)", "i(vsense_long)", "v(xlong.drain)", "i(vsense_short)", "v(xshort.drain)",
+               "v(wire_pad)", "v(wire_zq)", "v(wire_vss)", "v(wire_vss_replica)"]
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+class LegFit(unittest.TestCase):
+    # the case was written from 24.8 ohm/um, g1 1.1 mS and g2 0.5 mS/V a finger
+
+    def test_known_answer(self):
+        table = model_parameters.read_table(case("model_leg.txt"), LEG_COLUMNS)
+        ohm_per_um, coefficient, g1, g2, residual = model_parameters.fit_leg(table)
+        self.assertAlmostEqual(ohm_per_um, 24.8, delta=1e-6)
+        self.assertAlmostEqual(coefficient, 0.0, delta=1e-9)
+        self.assertAlmostEqual(g1, 1.1e-3, delta=1e-9)
+        self.assertAlmostEqual(g2, 5e-4, delta=1e-7)
+        self.assertLess(residual, 1e-6)
+
+    def test_wiring(self):
+        table = model_parameters.read_table(case("model_leg.txt"), LEG_COLUMNS)
+        values = model_parameters.wiring(table)
+        self.assertAlmostEqual(values["wiring_pad_ohm"], 0.1, delta=1e-9)
+        self.assertAlmostEqual(values["wiring_zq_ohm"], 0.7, delta=1e-9)
+        self.assertAlmostEqual(values["wiring_vss_ohm"], 0.06, delta=1e-9)
+        self.assertAlmostEqual(values["wiring_vss_replica_ohm"], 0.5, delta=1e-9)
+
+    def test_triode_sign(self):
+        voltages = [0.01 * index for index in range(1, 11)]
+        g1, g2 = model_parameters.fit_triode(voltages, [2e-3 * v + 1e-3 * v * v for v in voltages])
+        self.assertAlmostEqual(g1, 2e-3, delta=1e-12)
+        self.assertAlmostEqual(g2, -1e-3, delta=1e-10)
+
+    def test_garbled(self):
+        with self.assertRaises(ModelError):
+            model_parameters.read_table(case("model_leg_garbled.txt"), LEG_COLUMNS)
+
+    def test_missing_column(self):
+        with self.assertRaises(ModelError):
+            model_parameters.read_table(case("model_leg_no_column.txt"), LEG_COLUMNS)
+
+    def test_missing_file(self):
+        with self.assertRaises(ModelError):
+            model_parameters.read_table(case("model_leg_nothing.txt"), LEG_COLUMNS)
+
+
+class ComparatorTrip(unittest.TestCase):
+
+    def trip(self, name):
+        table = model_parameters.read_table(case(name), ["time", "v(decision)"])
+        return model_parameters.comparator_trip(table["time"], table["v(decision)"], 1.8)
+
+    def test_known_answer(self):
+        # rises between 1.0 and 1.25 mV, falls there again
+        self.assertAlmostEqual(self.trip("model_comparator_trip.txt"), 1.125e-3, delta=1e-9)
+
+    def test_hysteresis_is_averaged(self):
+        # rises at 1.125 mV, falls at 0.625 mV
+        self.assertAlmostEqual(self.trip("model_comparator_hysteresis.txt"), 0.875e-3, delta=1e-9)
+
+    def test_inverted_decision_fails(self):
+        with self.assertRaises(ModelError):
+            self.trip("model_comparator_inverted.txt")
+
+    def test_short_run_fails(self):
+        table = model_parameters.read_table(case("model_comparator_trip.txt"), ["time", "v(decision)"])
+        half = len(table["time"]) // 2
+        with self.assertRaises(ModelError):
+            model_parameters.comparator_trip(table["time"][:half], table["v(decision)"][:half], 1.8)
+
+
+class RunOutput(unittest.TestCase):
+
+    def read(self, name):
+        with open(case(name)) as handle:
+            return handle.read()
+
+    def test_known_answer(self):
+        code, ohms = model.parse_run(self.read("model_array_log.txt"), "array", "transistor_code")
+        self.assertEqual(code, 27)
+        self.assertEqual(len(ohms), 31)
+        self.assertAlmostEqual(ohms[0], 65.0, delta=1e-9)
+        self.assertAlmostEqual(ohms[30], 35.3, delta=1e-9)
+
+    def test_missing_setting(self):
+        with self.assertRaises(ModelError):
+            model.parse_run(self.read("model_array_log_short.txt"), "array", "transistor_code")
+
+    def test_garbled(self):
+        with self.assertRaises(ModelError):
+            model.parse_run(self.read("model_array_log_garbled.txt"), "array", "transistor_code")
+
+    def test_no_code(self):
+        with self.assertRaises(ModelError):
+            model.parse_run(self.read("model_array_log.txt"), "model", "code")
+
+    def test_sweep_known_answer(self):
+        ohms = model.parse_sweep(self.read("model_array_log.txt"), "array")
+        self.assertEqual(sorted(ohms), [0.1, 0.9, 1.8])
+        self.assertAlmostEqual(ohms[0.1], 48.2, delta=1e-9)
+        self.assertAlmostEqual(ohms[1.8], 53.9, delta=1e-9)
+
+    def test_sweep_missing(self):
+        with self.assertRaises(ModelError):
+            model.parse_sweep(self.read("model_array_log_short.txt"), "array")
+
+    def test_sweep_garbled(self):
+        with self.assertRaises(ModelError):
+            model.parse_sweep("sweep 0.1 ohm 48.2\nsweep 0.9 ohm fifty\n", "array")
+
+
+class Comparison(unittest.TestCase):
+
+    def test_worst_in_both_orders(self):
+        base = {setting: 50.0 for setting in range(31)}
+        late = dict(base)
+        late[3] = 50.4
+        late[20] = 49.1
+        self.assertEqual(model.compare(base, late), (abs(49.1 - 50.0), 20))
+        self.assertEqual(model.compare(late, base), (abs(49.1 - 50.0), 20))
+        early = dict(base)
+        early[20] = 50.4
+        early[3] = 49.1
+        error, setting = model.compare(early, base)
+        self.assertEqual(setting, 3)
+        self.assertAlmostEqual(error, 0.9, delta=1e-9)
+
+    def test_unequal_settings_fail(self):
+        with self.assertRaises(ModelError):
+            model.compare({0: 50.0, 1: 49.0}, {0: 50.0})
+
+
+class ParameterFile(unittest.TestCase):
+
+    def test_round_trip(self):
+        values = model_parameters.read_parameters(case("model_parameters.txt"))
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "parameters.txt")
+            model_parameters.write_parameters(path, values, ["note"])
+            self.assertEqual(model_parameters.read_parameters(path), values)
+
+    def test_missing_name(self):
+        with self.assertRaises(ModelError):
+            model_parameters.read_parameters(case("model_parameters_missing.txt"))
+
+    def test_garbled(self):
+        with self.assertRaises(ModelError):
+            model_parameters.read_parameters(case("model_parameters_garbled.txt"))
+
+
+def design_lengths():
+    """Segment lengths from the design's .param lines, for the known answer."""
+    lengths = {}
+    with open(os.path.join(ROOT, "spice", "becat_array.spice")) as handle:
+        for line in handle:
+            match = re.match(r"^\.param\s+(\w+)_length\s*=\s*([0-9.]+)", line)
+            if match:
+                lengths[match.group(1)] = float(match.group(2))
+    return lengths
+
+
+class Model(unittest.TestCase):
+    # With switches of 1 kS a finger and no wiring every element is its
+    # poly alone, so the network is a sum of conductances of n L 24.8 ohm.
+
+    RHO = 24.8
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.image = os.path.join(cls.folder.name, "check.vvp")
+        subprocess.run(["iverilog", "-g2012", "-o", cls.image, os.path.join(ROOT, "rtl", "becat_model.sv"),
+                        os.path.join(ROOT, "rtl", "becat_ctrl.sv"),
+                        os.path.join(ROOT, "tests", "model", "model_check.sv")], check=True)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def run_model(self, parameters, external=400.0):
+        result = subprocess.run(["vvp", "-n", self.image, f"+becat_parameters={parameters}",
+                                 f"+external_ohm={external}"], capture_output=True, text=True)
+        figures = {}
+        for line in result.stdout.splitlines():
+            words = line.split()
+            if len(words) == 3 and words[1] == "=":
+                figures[words[0]] = float(words[2])
+        return result, figures
+
+    def conductances(self):
+        lengths = design_lengths()
+        rho = self.RHO
+        main = 16 / (lengths["base"] * rho) + 1 / (4 * lengths["half"] * rho)
+        legs = [1 / (lengths[f"leg{n}"] * rho) for n in range(29)] + [2 / (lengths["leg29"] * rho)]
+        bank = [1 / (4 * lengths["bank"] * rho), 1 / (2 * lengths["bank"] * rho)] + \
+            [units / (lengths["bank"] * rho) for units in (1, 2, 4, 8)]
+        replica = 6 / (3 * lengths["base"] * rho) + 4 / (2 * lengths["replica_leg"] * rho)
+        trial = [1 / (32 * lengths["bank"] * rho), 1 / (16 * lengths["bank"] * rho), 1 / (8 * lengths["bank"] * rho)] + \
+            [strings / (4 * lengths["bank"] * rho) for strings in (1, 2, 4)]
+        return main, legs, bank, replica, trial
+
+    def test_known_answer(self):
+        main, legs, bank, replica, trial = self.conductances()
+        result, figures = self.run_model(case("model_parameters.txt"))
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertAlmostEqual(figures["replica_ohm_0"], 1 / replica, delta=1e-3)
+        self.assertAlmostEqual(figures["replica_ohm_63"], 1 / (replica + sum(trial)), delta=1e-3)
+        # the search at vdd/2 against 400 ohm, MSB first
+        code = 0
+        for bit in range(5, -1, -1):
+            trial_code = code | (1 << bit)
+            if 1 / (replica + sum(trial[b] for b in range(6) if trial_code >> b & 1)) > 400:
+                code = trial_code
+        self.assertEqual(figures["code"], code)
+        self.assertEqual(figures["range_error"], 0)
+        network = main + sum(bank[b] for b in range(6) if code >> b & 1)
+        self.assertAlmostEqual(figures["setting_0"], 1 / network, delta=1e-4)
+        self.assertAlmostEqual(figures["setting_15"], 1 / (network + sum(legs[:15])), delta=1e-4)
+        self.assertAlmostEqual(figures["setting_30"], 1 / (network + sum(legs)), delta=1e-4)
+        self.assertEqual(figures["setting_31"], figures["setting_30"])
+        self.assertAlmostEqual(figures["current_15_at_31"], 0.9 * (network + sum(legs)), delta=1e-7)
+        self.assertEqual(figures["powerdown_ohm"], 1e12)
+
+    def test_missing_resistor_ends_at_code_0(self):
+        result, figures = self.run_model(case("model_parameters.txt"), external=1e12)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertEqual(figures["code"], 0)
+        self.assertEqual(figures["range_error"], 1)
+
+    def test_shorted_resistor_ends_at_code_63(self):
+        result, figures = self.run_model(case("model_parameters.txt"), external=0)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertEqual(figures["code"], 63)
+        self.assertEqual(figures["range_error"], 1)
+
+    def assert_fatal(self, parameters, words):
+        result, figures = self.run_model(parameters)
+        output = result.stdout + result.stderr
+        self.assertIn("FATAL", output)
+        self.assertIn(words, output)
+        self.assertNotIn("code", figures)
+
+    def test_missing_file(self):
+        self.assert_fatal(case("model_parameters_nothing.txt"), "cannot read")
+
+    def test_missing_name(self):
+        self.assert_fatal(case("model_parameters_missing.txt"), "has no stack_g2")
+
+    def test_garbled_line(self):
+        self.assert_fatal(case("model_parameters_garbled.txt"), "is not a number")
+
+
+if __name__ == "__main__":
+    unittest.main()
