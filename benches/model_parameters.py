@@ -178,8 +178,12 @@ def comparator_trip(times, decisions, supply):
     """Trip offset of zq against the tap from the staircase run.
 
     The decision of cycle k is read just before the clock edge that ends
-    it. It must be low at the bottom, rise once on the way up and fall once
-    on the way down; the trip is the mean of the two midpoints.
+    it. It must be low at the bottom step, high at the top and low again at
+    the end. Near the trip the decision may toggle for a few steps (the
+    latch's memory at the slow corner), so each way's trip is placed by
+    counting: as many steps above the bottom as the way up has low
+    decisions, as many below the top as the way down has high ones. The
+    trip is the mean of the two ways.
     """
     if supply <= 0:
         raise ModelError("no supply for the decision levels")
@@ -199,17 +203,17 @@ def comparator_trip(times, decisions, supply):
             bits.append(0)
         else:
             raise ModelError(f"cycle {cycle}: decision at {level} V is neither high nor low")
+    top = STAIR_WARM + STAIR_LEVELS
     if bits[STAIR_WARM] != 0:
         raise ModelError("the decision is not low at the bottom step")
-    top = STAIR_WARM + STAIR_LEVELS
-    rising = [cycle for cycle in range(STAIR_WARM + 1, top + 1) if bits[cycle] != bits[cycle - 1]]
-    falling = [cycle for cycle in range(top + 1, cycles) if bits[cycle] != bits[cycle - 1]]
-    if len(rising) != 1 or bits[rising[0]] != 1:
-        raise ModelError("the decision does not rise once on the way up")
-    if len(falling) != 1 or bits[falling[0]] != 0:
-        raise ModelError("the decision does not fall once on the way down")
-    up = (stair_level(rising[0]) + stair_level(rising[0] - 1)) / 2
-    down = (stair_level(falling[0]) + stair_level(falling[0] - 1)) / 2
+    if bits[top] != 1:
+        raise ModelError("the decision is not high at the top step")
+    if bits[-1] != 0:
+        raise ModelError("the decision is not low again at the end")
+    rising = STAIR_WARM + 1 + bits[STAIR_WARM + 1:top + 1].count(0)
+    falling = top + 1 + bits[top + 1:].count(1)
+    up = (stair_level(rising) + stair_level(rising - 1)) / 2
+    down = (stair_level(falling) + stair_level(falling - 1)) / 2
     return (up + down) / 2
 
 

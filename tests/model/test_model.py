@@ -79,6 +79,20 @@ class ComparatorTrip(unittest.TestCase):
         # rises at 1.125 mV, falls at 0.625 mV
         self.assertAlmostEqual(self.trip("model_comparator_hysteresis.txt"), 0.875e-3, delta=1e-9)
 
+    def test_toggling_near_the_trip_is_counted(self):
+        # up: 17 low steps above the bottom put its trip at +0.375 mV; down:
+        # 15 high steps below the top put it at +0.125 mV; the first high
+        # step alone would read -0.125 mV on the way up
+        warm = model_parameters.STAIR_WARM
+        levels = model_parameters.STAIR_LEVELS
+        up = [0] * 15 + [1, 1, 0, 1, 0, 1] + [1] * (levels - 21)
+        down = [1] * (levels - 21) + [1, 0, 1, 0, 1, 1] + [0] * 15
+        bits = [0] * (warm + 1) + up + down
+        period = model_parameters.STAIR_PERIOD
+        times = [(cycle + 1) * period - 1.5e-9 for cycle in range(len(bits))]
+        trip = model_parameters.comparator_trip(times, [1.8 * bit for bit in bits], 1.8)
+        self.assertAlmostEqual(trip, 0.25e-3, delta=1e-9)
+
     def test_inverted_decision_fails(self):
         with self.assertRaises(ModelError):
             self.trip("model_comparator_inverted.txt")
