@@ -150,7 +150,8 @@ def build_and_run(work):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        description="reset test on the RTL, the kit-cell netlist and the model, then the logic bench around the model")
     parser.add_argument("--work", help="build and log folder (default $SIGNOFF_DIR, else build/logic)")
     arguments = parser.parse_args()
     work = arguments.work or os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
