@@ -5,7 +5,9 @@ flow:
 .PHONY: flow
 
 # picture of the routed block from the last make flow
-flow-picture: flow/plot.py
-	$$PYTHON_EXE flow/plot.py
+flow-picture: scripts/plot_layout.py
+	@test -n "$$PYTHON_EXE" || { echo "flow-picture: PYTHON_EXE (a Python with KLayout's module) is not set"; exit 1; }
+	$$PYTHON_EXE scripts/plot_layout.py build/flow_work/results/sky130hd/becat_ctrl/base/6_final.gds \
+	  becat_ctrl doc/becat_ctrl.png 600
 
 .PHONY: flow-picture
