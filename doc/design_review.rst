@@ -4,8 +4,7 @@ Design review
 The plan was reviewed once before any design work, by reading and hand
 calculation against the kit's model files and Liberty. Each finding below
 gives the failing case, its severity, the fix taken into the plan and the row,
-bench or test that covers it in this project. Where the cover is not built yet
-the last column says so, and the item is listed in ``signoff/pending``.
+bench or test that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -60,9 +59,10 @@ the last column says so, and the item is listed in ``signoff/pending``.
      - serious
      - Trial on the rising edge, decision on the falling edge, SR latch
        sampled on the next rising edge.
-     - Calibration bench: code trace at tt and the search_errors figure;
-       ``make ctrl-test`` on the RTL and its netlist. The logic bench row is
-       pending with the model.
+     - Calibration bench: code trace and the search_errors figure at every
+       corner; ``make ctrl-test`` on the RTL and its netlist; row
+       logic_bench, whose bench checks the code found against a swept
+       external resistor by the search rule on the model's replica.
    * - 6
      - Power-down with clk running clocks two synchroniser flip-flops and a
        clock gate: 2.05 to 2.15 uA against 2 uA.
@@ -78,15 +78,16 @@ the last column says so, and the item is listed in ``signoff/pending``.
      - Series resistor units behind one switch stack (``xtrial0_0`` to
        ``xtrial2_0``: 32, 16 and 8 bank units).
      - ``make replica-bit-weights`` at ss_cold (schematic): bits 0 to 2 read
-       3.2, 1.3 and 1.3% above the main bits over 8. The model row is not
-       built yet (pending).
+       3.2, 1.3 and 1.3% above the main bits over 8. Row model_agreement
+       types the composition into the model and compares it with the
+       extracted array at every corner.
    * - 8
      - Drawn poly alone is about 0.073 mm2 at W = 2 um; 0.05 mm2 cannot hold.
      - minor
      - Area budget 0.12 mm2.
      - Superseded by finding 15: the array draws 0.0480 mm2 (becat_array
-       configuration, figure becat_array.area_um2). The datasheet is
-       pending.
+       configuration, figure becat_array.area_um2), as the datasheet
+       states.
    * - 9
      - Undershoot to -0.4 V at 1.98 V puts 2.38 V across the upper device's
        oxide.
@@ -99,13 +100,18 @@ the last column says so, and the item is listed in ``signoff/pending``.
        saturates at code 0 or 63 and ready rises with no flag.
      - minor
      - range_error output when the search ends at 0 or 63.
-     - Not built yet: comes with the rest of the logic and its bench
-       (pending).
+     - Built: becat_ctrl's range_error, held until the next pd. Row
+       logic_bench (missing and shorted resistor give codes 0 and 63 with
+       range_error, 400 ohm gives none) and row logic_reset (no unknown
+       output after reset); planted fault
+       ``tests/faults/range_error_on_trial_code.patch``.
    * - 11
      - Settings other than 50 ohm drift up to 8% at the extreme corners.
      - minor
      - The model reports every setting.
-     - Model row: pending.
+     - Row model_agreement: the model against the extracted array at all 31
+       settings at the calibrated code, at every corner; the datasheet's
+       table of every setting.
    * - 12
      - The drawn array cannot be judged for DRC and LVS under the models
        configuration.
@@ -204,14 +210,14 @@ this project follow.
        and 35 ohm +6.4% at ss_hot.
      - minor
      - None in the circuit; no row binds them.
-     - Not covered yet: the model row at every setting and the datasheet
-       table come with the model (pending).
+     - Row model_agreement prints both views at all 31 settings at every
+       corner, and the datasheet tabulates them.
    * - 23
      - pd falling while clk is high can let the synchroniser count that
        edge, so ready comes one clock early.
      - minor
-     - None in the circuit.
-     - ``make ctrl-test`` releases pd in both phases of clk: the RTL must
-       raise ready on the 11th rising edge after a release with clk high and
-       the 12th with clk low, and the kit-cell netlist on either, with every
-       step following the count it took. The logic bench is pending.
+     - An a21o in the input clock gate holds stop until clk is low, so the
+       first edge after a release is always the next rising one.
+     - ``make ctrl-test`` and row logic_bench release pd in both phases of
+       clk: ready must rise on the 12th rising edge in the RTL, the kit-cell
+       netlist and the model alike.

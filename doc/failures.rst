@@ -161,3 +161,50 @@ Probes lost on the extracted array
   units of a group apart, so their inner nets kept Magic's own names. The
   layout now labels each stack's drain and middle net in the top cell (not as
   ports), and the bench probes those names.
+
+pd falling with clk high counted as a clock edge
+  The input clock gate opened the moment pd fell, so with clk high the
+  synchroniser's reset release and its first clock edge came together. The
+  RTL counted that edge (ready on the 11th rising edge), the kit-cell netlist
+  did not (the 12th), and silicon would race. An a21o now holds the gate's
+  stop input high until clk is low, so the first edge is always the next
+  rising one and ready comes on the 12th edge in both phases, in the RTL and
+  the netlist alike. Code final moves from 1.00 to 1.10 us at tt.
+
+RTL flip-flops unknown when pd starts high
+  The RTL clears its flip-flops on a rising edge of pd, and a pd declared
+  high at time zero makes no edge, so the RTL and the model stayed unknown
+  and never calibrated. The kit cells clear on the level. The reset test, the
+  logic bench and the model's drivers start pd unknown and raise it, as at
+  power-up.
+
+Clock tree through the hold loop
+  The stock flow's clock-tree step crashed (signal 11) on the a21o's loop,
+  which sits on the clock network. The tree is built from the input gate's
+  output, the only net that needs one. Before the loop was cut in the SDC,
+  clk also reached the gated clock inverted through the and2b's A_N pin and
+  timed the core registers on both edges (-2.6 ns of setup at floorplan). The
+  A1 to X arc is cut and clk stops as a clock at the a21o's output.
+
+Clock period read as picoseconds
+  The stock flow passed the SDC's 100 ns period to abc as 100 ps.
+  ABC_CLOCK_PERIOD_IN_PS is set to 100000.
+
+Removal race at the fast corner
+  After the clock tree the synchroniser's reset release missed removal by
+  0.20 ns at the fast corner, against the core clock that arrives later
+  through the clock-gate cell. The flow's hold repair put in one buffer.
+
+Extracted switches stronger than the schematic leg
+  Magic writes no nrd or nrs, while the xschem leg gives each finger
+  nrd = nrs = 0.29/W, so one extracted finger reads 651 ohm at tt against
+  934 ohm in the leg schematic. The extracted main network and replica are
+  both about 0.8% stronger. The model takes its switch from the leg
+  schematic, so the transistors' code is one below the model's at every
+  corner run, which is most of the model's error. It is within the
+  specification's 1.5 ohm and is not corrected; which view matches silicon
+  is open.
+
+ngspice reads < in let as a redirection
+  A comparison written with < inside let gave an empty vector, and every leg
+  stayed on. The deck uses lt.
