@@ -4,6 +4,10 @@ import os
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import measure  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 LEG_LONG = (200.0, 12)       # length um, fingers
@@ -42,36 +46,14 @@ class ModelError(Exception):
 
 
 def read_table(path, columns):
-    """Reads an ngspice wrdata table (wr_singlescale, wr_vecnames).
-
-    Returns a dict of lists keyed by the header's names; every name in
-    columns must be there and every row must be numbers of the header's
-    width.
-    """
-    if not os.path.isfile(path):
-        raise ModelError(f"no table {path}")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines:
-        raise ModelError(f"{path} is empty")
-    header = lines[0]
+    """Reads an ngspice wrdata table with the benches' reader; every name in columns must be there."""
+    try:
+        table = measure.read_table(path)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
     for name in columns:
-        if name not in header:
+        if name not in table:
             raise ModelError(f"{path} has no column {name}")
-    table = {name: [] for name in header}
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(header):
-            raise ModelError(f"{path} line {number} has {len(words)} values, not {len(header)}")
-        for name, word in zip(header, words):
-            try:
-                value = float(word)
-            except ValueError:
-                raise ModelError(f"{path} line {number}: '{word}' is not a number") from None
-            if not math.isfinite(value):
-                raise ModelError(f"{path} line {number}: '{word}' is not finite")
-            table[name].append(value)
-    if len(lines) < 3:
-        raise ModelError(f"{path} holds fewer than two rows")
     return table
 
 

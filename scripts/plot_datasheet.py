@@ -11,6 +11,10 @@ import csv
 import os
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+
+import measure  # noqa: E402
+
 # matplotlib is taken in main, so that the readers serve without it
 pyplot = None
 
@@ -40,35 +44,19 @@ def read_pairs(path, key):
 
 def read_code_trace(path):
     """Reads the calibration bench's record: times in us from pd falling, and the code at each."""
-    if not os.path.isfile(path):
-        raise PlotError(f"no {path}")
-    times = []
-    codes = []
-    release = None
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            columns = [header.index(f"v(code{bit})") for bit in range(5, -1, -1)]
-            pd_column = header.index("v(pd)")
-        except ValueError:
-            raise PlotError(f"{path} has no code or pd columns") from None
-        rows = [line.split() for line in handle if line.strip()]
     try:
-        supply = max(float(row[pd_column]) for row in rows)
-        for row in rows:
-            time = float(row[0])
-            if release is None and float(row[pd_column]) < supply / 2:
-                release = time
-            code = 0
-            for column in columns:
-                code = 2 * code + (float(row[column]) > supply / 2)
-            times.append(time)
-            codes.append(code)
-    except (IndexError, ValueError):
-        raise PlotError(f"{path} is garbled") from None
+        table = measure.read_table(path)
+        time = measure.column(table, "time")
+        pd = measure.column(table, "v(pd)")
+        bits = [measure.column(table, f"v(code{bit})") for bit in range(6)]
+    except measure.MeasureError as error:
+        raise PlotError(str(error)) from None
+    supply = max(pd)
+    release = next((instant for instant, level in zip(time, pd) if level < supply / 2), None)
     if release is None:
         raise PlotError(f"{path}: pd never falls")
-    return [(time - release) * 1e6 for time in times], codes
+    codes = [sum(1 << bit for bit in range(6) if bits[bit][row] > supply / 2) for row in range(len(time))]
+    return [(instant - release) * 1e6 for instant in time], codes
 
 
 def save(figure, name):
