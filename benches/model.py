@@ -101,20 +101,42 @@ def write_csv(path, key, model, transistors):
             handle.write(f"{point},{model[point]:.6f},{transistors[point]:.6f}\n")
 
 
-def run_model(folder, parameter_file, supply):
-    """Compiles becat_model with its driver and runs it in Icarus."""
+def setting_errors(ohms):
+    """Each setting's error against its target, 65 - n ohm, in percent."""
+    return {setting: 100 * (ohm / (65 - setting) - 1) for setting, ohm in ohms.items()}
+
+
+def worst_error(errors):
+    """Largest |error| and its setting; the first of equal magnitudes is taken, its sign kept."""
+    if not errors:
+        raise ModelError("no settings to judge")
+    worst = None
+    for setting in sorted(errors):
+        if worst is None or abs(errors[setting]) > abs(worst[0]):
+            worst = (errors[setting], setting)
+    return worst
+
+
+def compile_model(folder):
+    """Compiles becat_model with its driver for Icarus; returns the image."""
     image = os.path.join(folder, "model_driver.vvp")
     sources = [os.path.join(ROOT, "rtl", "becat_model.sv"), os.path.join(ROOT, "rtl", "becat_ctrl.sv"),
                os.path.join(ROOT, "benches", "model_driver.sv")]
     compiled = subprocess.run(["iverilog", "-g2012", "-o", image] + sources, capture_output=True, text=True)
     if compiled.returncode != 0:
         raise ModelError(f"iverilog: {compiled.stderr.strip()}")
+    return image
+
+
+def run_model(image, parameter_file, supply, name):
+    """Runs the compiled model with one parameter file; the log is NAME.log beside the image."""
+    folder = os.path.dirname(image)
     result = subprocess.run(["vvp", "-n", image, f"+becat_parameters={parameter_file}", f"+vdd={supply}"],
                             cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "model_driver.log"), "w") as handle:
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout or "FATAL" in result.stderr:
-        raise ModelError(f"vvp: exit {result.returncode}, see {folder}/model_driver.log")
+        raise ModelError(f"vvp: exit {result.returncode}, see {folder}/{name}.log")
     return result.stdout
 
 
@@ -137,22 +159,24 @@ def main(arguments):
             if options.corner not in SUPPLIES:
                 raise ModelError(f"no corner {options.corner}")
             supply = SUPPLIES[options.corner]
-            header, cells = model_parameters.corner_header(folder, options.corner)
-            netlist = os.path.join(folder, "cells_array.spice")
-            with open(netlist, "w") as handle:
-                handle.write(f".include {os.path.join(ROOT, 'build', 'extracted', 'becat_array.spice')}\n")
-                handle.write(f".include {cells}\n")
+            header, netlist = model_parameters.corner_header(folder, options.corner)
         else:
             raise ModelError("not under signoff: give --folder and --corner")
 
-        values, notes = model_parameters.parameters(folder, header, netlist)
+        values, silicon, notes = model_parameters.parameters(folder, header, netlist)
         parameter_file = os.path.join(folder, "model_parameters.txt")
-        model_parameters.write_parameters(parameter_file, values, notes)
+        model_parameters.write_parameters(parameter_file, values, ["extracted array"] + notes)
+        silicon_file = os.path.join(folder, "model_parameters_silicon.txt")
+        model_parameters.write_parameters(silicon_file, silicon, ["schematic leg with heads"] + notes)
         print("parameters: " + ", ".join(f"{name} {values[name]:.6g}" for name in model_parameters.NAMES))
+        print("silicon parameters: " + ", ".join(f"{name} {silicon[name]:.6g}" for name in model_parameters.NAMES))
 
-        model_log = run_model(folder, parameter_file, supply)
+        image = compile_model(folder)
+        model_log = run_model(image, parameter_file, supply, "model_driver")
         model_code, model_ohms = parse_run(model_log, "model", "code")
         model_sweep = parse_sweep(model_log, "model")
+        silicon_code, silicon_ohms = parse_run(run_model(image, silicon_file, supply, "silicon"), "silicon", "code")
+        silicon_errors = setting_errors(silicon_ohms)
 
         log = model_parameters.run_deck(folder, "model_array", header, netlist)
         if "failed operating points" in log:
@@ -163,6 +187,10 @@ def main(arguments):
         error, worst = compare(model_ohms, transistor_ohms)
         write_csv(os.path.join(folder, "model_settings.csv"), "setting", model_ohms, transistor_ohms)
         write_csv(os.path.join(folder, "model_sweep.csv"), "pad_v", model_sweep, transistor_sweep)
+        with open(os.path.join(folder, "model_silicon.csv"), "w") as handle:
+            handle.write("setting,silicon_ohm,error_pct\n")
+            for setting in range(SETTINGS):
+                handle.write(f"{setting},{silicon_ohms[setting]:.6f},{silicon_errors[setting]:.4f}\n")
     except (ModelError, OSError, KeyError, ValueError) as error:
         print(f"model: {error}")
         return 1
@@ -172,6 +200,12 @@ def main(arguments):
     print(f"model_code = {model_code}")
     print(f"transistor_code = {transistor_code}")
     print(f"worst_setting = {worst}")
+    silicon_error, silicon_worst = worst_error(silicon_errors)
+    for setting in range(SETTINGS):
+        print(f"silicon estimate setting {setting}: {silicon_ohms[setting]:.4f} ohm, {silicon_errors[setting]:+.3f}%")
+    print(f"silicon_code = {silicon_code}")
+    print(f"silicon_worst_error_pct = {silicon_error:.4f}")
+    print(f"silicon_worst_setting = {silicon_worst}")
     return 0
 
 

@@ -12,11 +12,20 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 LEG_LONG = (200.0, 12)       # length um, fingers
 LEG_SHORT = (50.0, 1)
+# leg 0 of the drawn array: one segment behind 5 stack fingers
+ELEMENT = (160.180, 5)
 WIRING_CURRENT = 1e-3
 # the switch stack sees up to about 0.12 V in the array (leg 0 at ss_hot)
 STACK_FIT_MAX = 0.15
 # the poly is read where the replica and the pad sit
 POLY_FIT_MIN = 0.2
+POLY_FIT_MAX = 1.0
+# poly contact heads: Magic's technology file gives 152 ohm a pc cut, and
+# the array draws five cuts in each 2 um head; the kit's rcp1 (145.28 ohm at
+# the typical passive set) gives the corner's factor
+CONTACT_OHM = 152.0
+HEAD_CONTACTS = 5
+KIT_CONTACT_TYPICAL_OHM = 145.28
 FIT_TOLERANCE = 0.01
 # comparator staircase, as in benches/model_comparator.sp
 STAIR_PERIOD = 100e-9
@@ -24,6 +33,9 @@ STAIR_LEVELS = 32
 STAIR_WARM = 2
 STAIR_SPAN = 4e-3
 STAIR_STEP = 0.25e-3
+
+# cells as signoff simulates them, extracted
+DRAWN = ("becat_array", "becat_comparator", "becat_reference")
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -38,6 +50,7 @@ NAMES = [
     "wiring_vss_ohm",
     "wiring_zq_ohm",
     "wiring_vss_replica_ohm",
+    "head_ohm",
 ]
 
 
@@ -104,38 +117,64 @@ def fit_triode(voltages, currents):
     return g1, -a2
 
 
-def fit_leg(table):
-    """Poly resistance per um against node voltage, and the stack per finger.
+def fit_split(poly_points, stack_points):
+    """Poly resistance per um against pad voltage, and the stack per finger.
 
-    Returns (ohm_per_um, voltage_coefficient, g1, g2, worst relative
-    residual of the stack fit).
+    poly_points are (pad volts, ohm per um), stack_points (stack volts,
+    amperes a finger). Returns (ohm_per_um, voltage_coefficient, g1, g2,
+    worst relative residual of the stack fit).
     """
-    voltages = []
-    ohms_per_um = []
-    stack_v = []
-    stack_i = []
-    for cell, (length, fingers) in (("long", LEG_LONG), ("short", LEG_SHORT)):
-        for pad, current, drain in zip(table["v(pad)"], table[f"i(vsense_{cell})"], table[f"v(x{cell}.drain)"]):
-            # the sense source carries the cell's current out of the pad node
-            current = abs(current)
-            if pad <= 0 or current <= 0:
-                continue
-            if pad >= POLY_FIT_MIN and cell == "long":
-                voltages.append(pad)
-                ohms_per_um.append((pad - drain) / current / length)
-            if 0 < drain <= STACK_FIT_MAX:
-                stack_v.append(drain)
-                stack_i.append(current / fingers)
-    if len(voltages) < 2:
-        raise ModelError(f"the leg run has no points above {POLY_FIT_MIN} V for the poly")
-    base, slope = fit_line(voltages, ohms_per_um)
+    if len(poly_points) < 2:
+        raise ModelError(f"the run has no points from {POLY_FIT_MIN} to {POLY_FIT_MAX} V for the poly")
+    base, slope = fit_line([v for v, _ in poly_points], [r for _, r in poly_points])
     if base <= 0:
         raise ModelError(f"poly resistance per um {base} is not positive")
-    g1, g2 = fit_triode(stack_v, stack_i)
+    g1, g2 = fit_triode([v for v, _ in stack_points], [i for _, i in stack_points])
     if g1 <= 0:
         raise ModelError(f"stack conductance {g1} per finger is not positive")
-    residual = max(abs(g1 * v - g2 * v * v - i) / i for v, i in zip(stack_v, stack_i))
+    residual = max(abs(g1 * v - g2 * v * v - i) / i for v, i in stack_points)
     return base, slope / base, g1, g2, residual
+
+
+def split_points(pads, currents, drains, length, fingers, poly=True):
+    """Poly and stack points of one element from its pad, current and drain columns."""
+    poly_points, stack_points = [], []
+    for pad, current, drain in zip(pads, currents, drains):
+        # the sense source carries the element's current out of the pad node
+        current = abs(current)
+        if pad <= 0 or current <= 0:
+            continue
+        if poly and POLY_FIT_MIN <= pad <= POLY_FIT_MAX + 1e-9:
+            poly_points.append((pad, (pad - drain) / current / length))
+        if 0 < drain <= STACK_FIT_MAX:
+            stack_points.append((drain, current / fingers))
+    return poly_points, stack_points
+
+
+def fit_leg(table):
+    """The schematic leg: poly from the long cell, stack from both."""
+    poly_points, stack_points = [], []
+    for cell, (length, fingers) in (("long", LEG_LONG), ("short", LEG_SHORT)):
+        poly, stack = split_points(table["v(pad)"], table[f"i(vsense_{cell})"], table[f"v(x{cell}.drain)"],
+                                   length, fingers, poly=cell == "long")
+        poly_points += poly
+        stack_points += stack
+    return fit_split(poly_points, stack_points)
+
+
+def fit_element(table):
+    """Leg 0 of the extracted array: poly and stack from its labelled drain."""
+    length, fingers = ELEMENT
+    poly_points, stack_points = split_points(table["v(pad)"], table["i(vsense)"], table["v(xarray.xleg0_drain)"],
+                                             length, fingers)
+    return fit_split(poly_points, stack_points)
+
+
+def head_ohm(contact_ohm):
+    """One head at the corner: the drawn cuts at the technology file's resistance, scaled as the kit's rcp1."""
+    if not 0 < contact_ohm < 1e4:
+        raise ModelError(f"the kit's poly contact reads {contact_ohm} ohm")
+    return CONTACT_OHM / HEAD_CONTACTS * contact_ohm / KIT_CONTACT_TYPICAL_OHM
 
 
 def wiring(table):
@@ -249,10 +288,10 @@ def corner_header(folder, corner):
         handle.write("\n".join(result.stdout.splitlines()[1:]) + "\n")
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
-        for cell in ("becat_comparator", "becat_reference"):
-            path = os.path.join(ROOT, "build", "xschem", f"{cell}.spice")
+        for cell in DRAWN:
+            path = os.path.join(ROOT, "build", "extracted", f"{cell}.spice")
             if not os.path.isfile(path):
-                raise ModelError(f"no {path}: run make netlists")
+                raise ModelError(f"no {path}: run make layout-extract")
             handle.write(f".include {path}\n")
     return header, netlist
 
@@ -285,7 +324,13 @@ def run_deck(folder, name, header, netlist):
 
 
 def parameters(folder, header, netlist):
-    """Runs the block runs in folder and returns the parameters and notes."""
+    """Runs the block runs in folder; returns the judged and the silicon parameters, and notes.
+
+    The judged set takes its element from the extracted array, the view
+    that the model is compared with, and has no heads. The silicon set
+    takes the schematic leg, whose switches carry the source and drain
+    resistance of nrd and nrs, and two heads an element at the corner.
+    """
     for path in (header, netlist, os.path.join(ROOT, "build", "xschem", "becat_leg.spice"),
                  os.path.join(ROOT, "build", "layout", "becat_array_wiring.spice")):
         if not os.path.isfile(path):
@@ -294,25 +339,28 @@ def parameters(folder, header, netlist):
     leg = read_table(os.path.join(folder, "model_leg.txt"),
                      ["v(pad)", "i(vsense_long)", "v(xlong.drain)", "i(vsense_short)", "v(xshort.drain)",
                       "v(wire_pad)", "v(wire_zq)", "v(wire_vss)", "v(wire_vss_replica)"])
-    ohm_per_um, coefficient, g1, g2, residual = fit_leg(leg)
-    if residual > FIT_TOLERANCE:
-        raise ModelError(f"the stack fit misses by {100 * residual:.2f}% up to {STACK_FIT_MAX} V")
-    values = {
-        "segment_ohm_per_um": ohm_per_um,
-        "segment_voltage_coefficient": coefficient,
-        "stack_g1": g1,
-        "stack_g2": g2,
-    }
-    values.update(wiring(leg))
+    log = run_deck(folder, "model_element", header, netlist)
+    contact = read_figures(log, ["contact_ohm"])["contact_ohm"]
+    element = read_table(os.path.join(folder, "model_element.txt"), ["v(pad)", "i(vsense)", "v(xarray.xleg0_drain)"])
 
     log = run_deck(folder, "model_comparator", header, netlist)
     figures = read_figures(log, ["tap_v", "supply_v"])
     stair = read_table(os.path.join(folder, "model_comparator.txt"), ["time", "v(decision)"])
-    values["comparator_offset"] = comparator_trip(stair["time"], stair["v(decision)"], figures["supply_v"])
-    values["reference_ratio"] = figures["tap_v"] / figures["supply_v"]
-    notes = [f"stack fit up to {STACK_FIT_MAX} V within {100 * residual:.3f}%",
-             f"fitted at vdd {figures['supply_v']:.4g} V"]
-    return values, notes
+    common = wiring(leg)
+    common["comparator_offset"] = comparator_trip(stair["time"], stair["v(decision)"], figures["supply_v"])
+    common["reference_ratio"] = figures["tap_v"] / figures["supply_v"]
+
+    sets = {}
+    notes = []
+    for view, fit, heads in (("extracted", fit_element(element), 0.0), ("silicon", fit_leg(leg), head_ohm(contact))):
+        ohm_per_um, coefficient, g1, g2, residual = fit
+        if residual > FIT_TOLERANCE:
+            raise ModelError(f"the {view} stack fit misses by {100 * residual:.2f}% up to {STACK_FIT_MAX} V")
+        sets[view] = dict(common, segment_ohm_per_um=ohm_per_um, segment_voltage_coefficient=coefficient,
+                          stack_g1=g1, stack_g2=g2, head_ohm=heads)
+        notes.append(f"{view}: stack fit up to {STACK_FIT_MAX} V within {100 * residual:.3f}%")
+    notes.append(f"fitted at vdd {figures['supply_v']:.4g} V")
+    return sets["extracted"], sets["silicon"], notes
 
 
 def main(arguments):
@@ -329,14 +377,17 @@ def main(arguments):
         netlist = os.environ.get("SIGNOFF_NETLIST")
         if not header or not netlist:
             header, netlist = corner_header(folder, options.corner)
-        values, notes = parameters(folder, header, netlist)
-        path = os.path.join(folder, "model_parameters.txt")
-        write_parameters(path, values, notes)
+        values, silicon, notes = parameters(folder, header, netlist)
+        write_parameters(os.path.join(folder, "model_parameters.txt"), values, ["extracted array"] + notes)
+        write_parameters(os.path.join(folder, "model_parameters_silicon.txt"), silicon,
+                         ["schematic leg with heads"] + notes)
     except ModelError as error:
         print(f"model_parameters: {error}")
         return 1
     for name in NAMES:
         print(f"{name} = {values[name]:.6g}")
+    for name in NAMES:
+        print(f"silicon {name} = {silicon[name]:.6g}")
     return 0
 
 

@@ -27,6 +27,7 @@ module becat_model (
     real wiring_vss_ohm;
     real wiring_zq_ohm;
     real wiring_vss_replica_ohm;
+    real head_ohm;                     // one poly contact head; 0 against the extracted array
     logic parameters_loaded = 1'b0;
 
     logic        decision = 1'b0;
@@ -154,9 +155,10 @@ module becat_model (
 
     // element equations
 
-    // one element: n segments of one length (W = 2 um) behind one stacked
-    // switch of f fingers; at node voltage v its current i solves
-    // v = i n length rho (1 + coefficient v) + v_stack, i = f (g1 v_stack - g2 v_stack^2),
+    // one element: n segments of one length (W = 2 um), each with two
+    // contact heads, behind one stacked switch of f fingers; at node voltage
+    // v its current i solves
+    // v = i n (length rho (1 + coefficient v) + 2 head) + v_stack, i = f (g1 v_stack - g2 v_stack^2),
     // and is odd in v
     function automatic real element_current(input real voltage, input int segments, input real length, input int fingers);
         real magnitude;
@@ -166,7 +168,8 @@ module becat_model (
         real stack_voltage;
         real current;
         magnitude = voltage < 0.0 ? -voltage : voltage;
-        resistance = segments * length * segment_ohm_per_um * (1.0 + segment_voltage_coefficient * magnitude);
+        resistance = segments * (length * segment_ohm_per_um * (1.0 + segment_voltage_coefficient * magnitude)
+                                 + 2.0 * head_ohm);
         // v - v_stack = f r (g1 v_stack - g2 v_stack^2), the root that
         // goes to zero with v, in the form that holds for g2 = 0
         slope = 1.0 + fingers * resistance * stack_g1;
@@ -345,7 +348,7 @@ module becat_model (
         return index == text.len();
     endfunction
 
-    localparam int PARAMETERS = 10;
+    localparam int PARAMETERS = 11;
 
     function automatic string parameter_name(input int index);
         case (index)
@@ -358,7 +361,8 @@ module becat_model (
             6: return "wiring_pad_ohm";
             7: return "wiring_vss_ohm";
             8: return "wiring_zq_ohm";
-            default: return "wiring_vss_replica_ohm";
+            9: return "wiring_vss_replica_ohm";
+            default: return "head_ohm";
         endcase
     endfunction
 
@@ -426,8 +430,11 @@ module becat_model (
         wiring_vss_ohm = values[7];
         wiring_zq_ohm = values[8];
         wiring_vss_replica_ohm = values[9];
+        head_ohm = values[10];
         if (segment_ohm_per_um <= 0.0 || stack_g1 <= 0.0)
             $fatal(1, "becat_model: %s: segment_ohm_per_um and stack_g1 must be positive", path);
+        if (head_ohm < 0.0)
+            $fatal(1, "becat_model: %s: head_ohm must not be negative", path);
         parameters_loaded = 1'b1;
     end
 

@@ -65,6 +65,81 @@ class LegFit(unittest.TestCase):
             model_parameters.read_table(case("model_leg_nothing.txt"), LEG_COLUMNS)
 
 
+def element_table(rho, g1, g2, top=1.8, step=0.025):
+    """Leg 0 of the array as a run would record it: one segment of rho ohm/um behind 5 fingers."""
+    length, fingers = model_parameters.ELEMENT
+    resistance = rho * length
+    table = {"v(pad)": [], "i(vsense)": [], "v(xarray.xleg0_drain)": []}
+    for index in range(int(round(top / step)) + 1):
+        pad = index * step
+        # (pad - v) / R = f (g1 v - g2 v^2), the root that goes to zero with pad
+        a, b, c = fingers * g2 * resistance, -(1 + fingers * g1 * resistance), pad
+        drain = (-b - (b * b - 4 * a * c) ** 0.5) / (2 * a) if a else pad / -b
+        table["v(pad)"].append(pad)
+        table["i(vsense)"].append((pad - drain) / resistance)
+        table["v(xarray.xleg0_drain)"].append(drain)
+    return table
+
+
+class ElementFit(unittest.TestCase):
+    # written from 24.8 ohm/um, g1 1.1 mS and g2 0.5 mS/V a finger
+
+    def test_known_answer(self):
+        ohm_per_um, coefficient, g1, g2, residual = model_parameters.fit_element(element_table(24.8, 1.1e-3, 5e-4))
+        self.assertAlmostEqual(ohm_per_um, 24.8, delta=1e-6)
+        self.assertAlmostEqual(coefficient, 0.0, delta=1e-9)
+        self.assertAlmostEqual(g1, 1.1e-3, delta=1e-9)
+        self.assertAlmostEqual(g2, 5e-4, delta=1e-7)
+        self.assertLess(residual, 1e-6)
+
+    def test_weaker_switch_reads_weaker(self):
+        # half the conductance a finger must read as half, not as the poly
+        ohm_per_um, _, g1, _, _ = model_parameters.fit_element(element_table(24.8, 0.55e-3, 2.5e-4))
+        self.assertAlmostEqual(ohm_per_um, 24.8, delta=1e-6)
+        self.assertAlmostEqual(g1, 0.55e-3, delta=1e-9)
+
+    def test_no_poly_points_fail(self):
+        with self.assertRaises(ModelError):
+            model_parameters.fit_element(element_table(24.8, 1.1e-3, 5e-4, top=0.15))
+
+    def test_missing_column(self):
+        with self.assertRaises(ModelError):
+            model_parameters.read_table(case("model_leg.txt"), ["v(pad)", "i(vsense)", "v(xarray.xleg0_drain)"])
+
+
+class Heads(unittest.TestCase):
+
+    def test_typical(self):
+        # five cuts of 152 ohm in parallel at the kit's typical contact
+        self.assertAlmostEqual(model_parameters.head_ohm(145.28), 30.4, delta=1e-9)
+
+    def test_corner_scales(self):
+        self.assertAlmostEqual(model_parameters.head_ohm(2 * 145.28), 60.8, delta=1e-9)
+        self.assertAlmostEqual(model_parameters.head_ohm(145.28 / 2), 15.2, delta=1e-9)
+
+    def test_garbled_contact_fails(self):
+        for contact in (0.0, -145.28, 1e9):
+            with self.subTest(contact=contact), self.assertRaises(ModelError):
+                model_parameters.head_ohm(contact)
+
+
+class SettingErrors(unittest.TestCase):
+
+    def test_known_answer(self):
+        errors = model.setting_errors({0: 66.3, 15: 49.0, 30: 35.0})
+        self.assertAlmostEqual(errors[0], 2.0, delta=1e-9)
+        self.assertAlmostEqual(errors[15], -2.0, delta=1e-9)
+        self.assertAlmostEqual(errors[30], 0.0, delta=1e-9)
+
+    def test_worst_in_both_orders(self):
+        self.assertEqual(model.worst_error({0: 1.5, 30: -3.1}), (-3.1, 30))
+        self.assertEqual(model.worst_error({0: -3.1, 30: 1.5}), (-3.1, 0))
+
+    def test_nothing_fails(self):
+        with self.assertRaises(ModelError):
+            model.worst_error({})
+
+
 class ComparatorTrip(unittest.TestCase):
 
     def trip(self, name):
@@ -222,21 +297,34 @@ class Model(unittest.TestCase):
                 figures[words[0]] = float(words[2])
         return result, figures
 
-    def conductances(self):
+    def conductances(self, head=0.0):
         lengths = design_lengths()
-        rho = self.RHO
-        main = 16 / (lengths["base"] * rho) + 1 / (4 * lengths["half"] * rho)
-        legs = [1 / (lengths[f"leg{n}"] * rho) for n in range(29)] + [2 / (lengths["leg29"] * rho)]
-        bank = [1 / (4 * lengths["bank"] * rho), 1 / (2 * lengths["bank"] * rho)] + \
-            [units / (lengths["bank"] * rho) for units in (1, 2, 4, 8)]
-        replica = 6 / (3 * lengths["base"] * rho) + 4 / (2 * lengths["replica_leg"] * rho)
-        trial = [1 / (32 * lengths["bank"] * rho), 1 / (16 * lengths["bank"] * rho), 1 / (8 * lengths["bank"] * rho)] + \
-            [strings / (4 * lengths["bank"] * rho) for strings in (1, 2, 4)]
+
+        # a segment of the group's length with its two heads
+        def segment(name):
+            return lengths[name] * self.RHO + 2 * head
+
+        main = 16 / segment("base") + 1 / (4 * segment("half"))
+        legs = [1 / segment(f"leg{n}") for n in range(29)] + [2 / segment("leg29")]
+        bank = [1 / (4 * segment("bank")), 1 / (2 * segment("bank"))] + \
+            [units / segment("bank") for units in (1, 2, 4, 8)]
+        replica = 6 / (3 * segment("base")) + 4 / (2 * segment("replica_leg"))
+        trial = [1 / (32 * segment("bank")), 1 / (16 * segment("bank")), 1 / (8 * segment("bank"))] + \
+            [strings / (4 * segment("bank")) for strings in (1, 2, 4)]
         return main, legs, bank, replica, trial
 
     def test_known_answer(self):
-        main, legs, bank, replica, trial = self.conductances()
-        result, figures = self.run_model(case("model_parameters.txt"))
+        self.known_answer("model_parameters.txt", 0.0)
+
+    def test_known_answer_with_heads(self):
+        self.known_answer("model_parameters_heads.txt", 30.0)
+
+    def test_negative_head_fails(self):
+        self.assert_fatal(case("model_parameters_negative_head.txt"), "head_ohm must not be negative")
+
+    def known_answer(self, parameters, head):
+        main, legs, bank, replica, trial = self.conductances(head)
+        result, figures = self.run_model(case(parameters))
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         self.assertAlmostEqual(figures["replica_ohm_0"], 1 / replica, delta=1e-3)
         self.assertAlmostEqual(figures["replica_ohm_63"], 1 / (replica + sum(trial)), delta=1e-3)
