@@ -8,6 +8,7 @@ CELLS := becat_leg becat_driver becat_reference becat_comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 all: build
 

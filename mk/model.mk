@@ -14,3 +14,9 @@ model-parameters: build/xschem/becat_leg.spice build/xschem/becat_comparator.spi
 	python3 benches/model_parameters.py build/model_work/parameters/$(MODEL_CORNER) --corner $(MODEL_CORNER)
 
 .PHONY: model model-parameters
+
+# one stack finger with each view's source and drain resistance: make stack-finger-tt
+$(BLOCK_CORNERS:%=stack-finger-%): stack-finger-%:
+	$(call block_bench,stack_finger,$*)
+
+.PHONY: $(BLOCK_CORNERS:%=stack-finger-%)

@@ -1,5 +1,3 @@
-BLOCK_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-
 # block_bench BENCH CORNER: runs benches/BENCH.sp in build/bench/BENCH/CORNER
 define block_bench
 	@rm -rf build/bench/$(1)/$(2) && mkdir -p build/bench/$(1)/$(2)

@@ -7,9 +7,13 @@ import unittest
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import heads  # noqa: E402
 import segments  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import model_parameters  # noqa: E402
+LAYOUT = os.path.join(ROOT, "build", "layout", "becat_array.gds")
 SCRIPT = os.path.join(ROOT, "layout", "becat_array.tcl")
 EXTRACTED = os.path.join(ROOT, "build", "extracted", "becat_array.spice")
 
@@ -104,6 +108,45 @@ class SegmentLengths(unittest.TestCase):
         self.assertEqual(segments.problems(EXTRACTED), [])
         entries = segments.strings(EXTRACTED)
         self.assertEqual(len(entries), 31 + 16 + 1 + 17 + 6 + 4 + 10)
+
+
+def stripe_layout(cuts_low, cuts_high, marker=True):
+    """One 2 um poly stripe, its body marked, with the given cuts in its lower and upper head."""
+    layout = heads.db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("stripe")
+    poly = layout.layer(*heads.POLY)
+    cell.shapes(poly).insert(heads.db.DBox(0, 0, 2, 60))
+    if marker:
+        cell.shapes(layout.layer(*heads.RESISTOR)).insert(heads.db.DBox(0, 0.6, 2, 59.4))
+    licon = layout.layer(*heads.LICON)
+    for count, y in ((cuts_low, 0.2), (cuts_high, 59.6)):
+        for index in range(count):
+            x = 0.1 + 0.34 * index
+            cell.shapes(licon).insert(heads.db.DBox(x, y, x + 0.17, y + 0.17))
+    return layout, cell
+
+
+class HeadCuts(unittest.TestCase):
+    def test_known_answer(self):
+        self.assertEqual(heads.head_cuts(*stripe_layout(5, 5)), [5, 5])
+
+    def test_unequal_heads_in_both_orders(self):
+        self.assertEqual(heads.head_cuts(*stripe_layout(4, 5)), [4, 5])
+        self.assertEqual(heads.head_cuts(*stripe_layout(5, 4)), [4, 5])
+
+    def test_no_resistor_fails(self):
+        with self.assertRaises(ValueError):
+            heads.head_cuts(*stripe_layout(5, 5, marker=False))
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(OSError):
+            heads.read_head_cuts(os.path.join(CASES, "no_such_layout.gds"))
+
+    def test_drawn_array_has_the_model_count(self):
+        # the model's head term takes this count; fails while the array is not drawn
+        counts = heads.read_head_cuts(LAYOUT)
+        self.assertEqual(set(counts), {model_parameters.HEAD_CONTACTS})
 
 
 if __name__ == "__main__":
