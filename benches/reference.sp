@@ -15,9 +15,11 @@ xbuffer step 0 0 vlogic vlogic enable sky130_fd_sc_hd__buf_1
 * probe current into the tap from 3 us
 iprobe 0 tap pwl(0 0 3u 0 3.001u 10u)
 
-* device under test and its load, the comparator's input gate
+* device under test and its load, one side of the comparator's input pair
 xreference enable tap vdd 0 becat_reference
-xinput 0 tap 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinput drain tap 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
++ nrd=0.0090625 nrs=0.0090625 sa=0 sb=0 sd=0
+vdrain drain 0 {vdd / 2}
 
 .control
 set num_threads=1

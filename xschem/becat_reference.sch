@@ -10,17 +10,22 @@ T {M3 charges the 1 pF gate of M6; the tap
 settles to 0.1% in 45 ns or less, 300 ns allowed} -20 320 0 0 0.2 0.2 {}
 T {upper switch: 3.9 ohm at ss 1.62 V, under 0.1%
 of a half; no leakage in power-down
-because M7 holds both its ends at vdd} 360 -470 0 0 0.2 0.2 {}
+because M7 holds both its ends at vdd;
+drawn as four rows of 60 fingers of 5 um} 360 -470 0 0 0.2 0.2 {}
 T {halves of 3 x 15 kohm in parallel, 1110 um2 each;
 W = 2.85 um is one of the kit's drawn widths;
 tap mismatch 3 sigma about 0.1% of vdd/2;
-0.18 mA at tt 1.8 V} 900 -260 0 0 0.2 0.2 {}
+0.18 mA at tt 1.8 V; drawn in one row as
+dummy R1 R4 R5 R2 R3 R6 dummy, tap at the top} 900 -260 0 0 0.2 0.2 {}
 T {lower switch: 3.7 ohm at ss_hot 1.62 V;
 L = 0.25 um leaks 3 nA at ff_hot, about
-an eighth of an equal switch at 0.15 um} 360 260 0 0 0.2 0.2 {}
+an eighth of an equal switch at 0.15 um;
+drawn as two rows of 48 fingers of 5 um} 360 260 0 0 0.2 0.2 {}
 T {keeper: holds the tap at vdd while off,
 the level of zq in power-down; long
-so its off current stays under 1 pA} 1160 -420 0 0 0.2 0.2 {}
+so its off current stays under 1 pA;
+W = 1 takes two straps over its diffusion,
+L = 1.2 keeps W/L of the first 0.42 / 0.5} 1160 -420 0 0 0.2 0.2 {}
 T {1.47 pF (1.30 to 1.66 pF over corners)
 takes the comparator kickback; the
 comparator copies it on the zq side} 1160 40 0 0 0.2 0.2 {}
@@ -146,8 +151,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 -340 0 0 {name=M7
-L=0.5
-W=0.42
+L=1.2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
