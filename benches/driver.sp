@@ -5,7 +5,6 @@ becat_driver bench: delay and edges into the base leg and the bank's top bit, po
 .include ../build/xschem/becat_driver.spice
 .include ../build/xschem/becat_leg.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param base_first=1 base_output=2 bank_first=1 bank_output=1
 
 * stimulus: kit buffers, high from 100 to 200 ns
 vlogic vlogic 0 {vdd}
@@ -13,14 +12,15 @@ vstep step 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0)
 xbuffer_base step 0 0 vlogic vlogic base_input sky130_fd_sc_hd__buf_1
 xbuffer_bank step 0 0 vlogic vlogic bank_input sky130_fd_sc_hd__buf_1
 
-* drivers, each on a supply of its own
+* drivers, each net on a supply of its own; the base net takes two
 vbase base_supply 0 {vdd}
 vbank bank_supply 0 {vdd}
-xbase base_input base_output base_supply 0 becat_driver first_fingers=base_first output_fingers=base_output
-xbank bank_input bank_output bank_supply 0 becat_driver first_fingers=bank_first output_fingers=bank_output
+xbase_0 base_input base_output base_supply 0 becat_driver
+xbase_1 base_input base_output base_supply 0 becat_driver
+xbank bank_input bank_output bank_supply 0 becat_driver
 
 * loads: the base leg's 16 units and half-LSB element, and the bank's top
-* bit of 8 units, the heaviest gate net on a one-finger driver; pad at 0.9 V
+* bit of 8 units, the heaviest gate net on one driver; pad at 0.9 V
 vlegs legs 0 {vdd}
 vpad pad 0 0.9
 xbase1 pad base_output legs 0 0 becat_leg length=58.46 fingers=12

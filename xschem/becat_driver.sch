@@ -4,17 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {a finger is nfet 1 um and pfet_01v8_hvt 3 um
-at L = 0.15 um; 3:1 keeps the rising edge
-(leg on) about twice the falling one} -20 -260 0 0 0.2 0.2 {}
+T {one fixed cell: nfet 1 um and pfet_01v8_hvt 3 um
+at L = 0.15 um in both stages; 3:1 keeps the
+rising edge (leg on) about twice the falling one} -20 -260 0 0 0.2 0.2 {}
 T {hvt pull-ups: held low at ff_hot a driver
 leaks under 0.1 nA, where pfet_01v8 at
 L = 0.15 um leaks 30 to 55 nA/um} 300 -260 0 0 0.2 0.2 {}
-T {first_fingers = 1 for every load in use,
-a fanout of 2 at most} -20 120 0 0 0.2 0.2 {}
-T {output_fingers = 2 for the base leg (215 um),
-1 for every smaller load: 10-90% edge at
-ss_cold 1.3 ns or less} 300 120 0 0 0.2 0.2 {}
+T {first stage drives the second alone,
+a fanout of 1} -20 120 0 0 0.2 0.2 {}
+T {second stage: bank5's 96 switch gates of
+2 um and their drawn wiring, 10-90% edge
+2.0 ns at tt, 3.1 ns at ss_cold (limit 10 ns);
+a heavier net gets more instances} 300 120 0 0 0.2 0.2 {}
 N 120 -30 120 -40 {lab=middle}
 N 120 -60 150 -60 {lab=vdd}
 N 120 10 120 20 {lab=middle}
@@ -27,8 +28,8 @@ N 420 40 450 40 {lab=vss}
 N 420 -30 420 10 {lab=output}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 -60 0 0 {name=M1
 L=0.15
-W="'3*first_fingers'"
-nf=first_fingers
+W=3
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -40,8 +41,8 @@ model=pfet_01v8_hvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 100 40 0 0 {name=M2
 L=0.15
-W="'1*first_fingers'"
-nf=first_fingers
+W=1
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -53,8 +54,8 @@ model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -60 0 0 {name=M3
 L=0.15
-W="'3*output_fingers'"
-nf=output_fingers
+W=3
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -66,8 +67,8 @@ model=pfet_01v8_hvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 400 40 0 0 {name=M4
 L=0.15
-W="'1*output_fingers'"
-nf=output_fingers
+W=1
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname first_fingers=@first_fingers output_fingers=@output_fingers"
-template="name=x1 first_fingers=1 output_fingers=1"
+format="@name @pinlist @symname"
+template="name=x1"
 }
 V {}
 S {}
@@ -23,4 +23,3 @@ T {output} 55 -14 0 1 0.15 0.15 {}
 T {vdd} 5 -55 0 0 0.15 0.15 {}
 T {vss} 5 45 0 0 0.15 0.15 {}
 T {@name} 35 -40 0 0 0.2 0.2 {}
-T {nf=@first_fingers/@output_fingers} -35 45 0 0 0.15 0.15 {}
