@@ -144,23 +144,18 @@ set y [expr {$nwell_y1 + 1.45}]
 lassign [row pfet_01v8 1 1.2 1 $y vdd tap enabled 1] y keeper_x1 keeper_y
 lassign [row pfet_01v8_hvt 2 0.15 1 [expr {$y + 0.6}] vdd disable enable] y
 lassign [row pfet_01v8_hvt 2 0.15 2 [expr {$y + 0.6}] vdd enabled disable] y
-# upper switch: four rows of 60 fingers of 5 um
-for {set i 0} {$i < 4} {incr i} {
-    if {$i == 2} {
-        lappend ntap_ys [expr {$y + 0.6}]
-        set y [expr {$y + 1.05}]
-    }
-    lassign [row pfet_01v8 5 0.15 60 [expr {$y + 0.6}] vdd top disable] y
-}
+# upper switch: one row of 60 fingers of 20 um, wide fingers so that a
+# whole-macro transient evaluates few devices
+lappend ntap_ys [expr {$y + 0.6}]
+set y [expr {$y + 1.05}]
+lassign [row pfet_01v8 20 0.15 60 [expr {$y + 0.6}] vdd top disable] y
 lappend ntap_ys [expr {$y + 0.6}]
 set nwell_y2 [expr {$y + 0.6 + 0.45 + 0.4}]
 set y [expr {$nwell_y2 + 0.5}]
 tap_strip psd psc vss $y [expr {$column_x + 0.4}] [expr {$column_x + 29.0}]
 set y [expr {$y + 0.45}]
-# lower switch: two rows of 48 fingers of 5 um
-for {set i 0} {$i < 2} {incr i} {
-    lassign [row nfet_01v8 5 0.25 48 [expr {$y + 0.6}] vss bottom enabled] y
-}
+# lower switch: one row of 24 fingers of 20 um
+lassign [row nfet_01v8 20 0.25 24 [expr {$y + 0.6}] vss bottom enabled] y
 set y [expr {$y + 0.6}]
 tap_strip psd psc vss $y [expr {$column_x + 0.4}] [expr {$column_x + 29.0}]
 set y [expr {$y + 0.45}]
@@ -213,8 +208,11 @@ set strap_x2 [expr {$segment_x1 + 1.2}]
 set centre [expr {($segment_x0 + $segment_x1) / 2.0}]
 rect metal2 $strap_x1 [expr {$strap_y - 0.8}] $strap_x2 [expr {$strap_y + 0.8}]
 label_at tap metal2 $strap_x1 [expr {$strap_y - 0.8}] $strap_x2 [expr {$strap_y + 0.8}]
-via2_at $centre $strap_y
-via3_at $centre $strap_y
+# cuts wider than the cut grid's pitch, so that Magic writes one wherever
+# the row above the switches lands
+foreach {layer half} {metal2 0.55 metal3 0.55 metal4 0.55 via2 0.4 via3 0.4} {
+    rect $layer [expr {$centre - $half}] [expr {$strap_y - $half}] [expr {$centre + $half}] [expr {$strap_y + $half}]
+}
 
 # the MIM above the strap, its top plate reached on metal4 from the centre
 set mim_y [expr {$strap_y + 0.8 + 1.2 + 13.7}]

@@ -11,7 +11,7 @@ settles to 0.1% in 45 ns or less, 300 ns allowed} -20 320 0 0 0.2 0.2 {}
 T {upper switch: 3.9 ohm at ss 1.62 V, under 0.1%
 of a half; no leakage in power-down
 because M7 holds both its ends at vdd;
-drawn as four rows of 60 fingers of 5 um} 360 -470 0 0 0.2 0.2 {}
+drawn as one row of 60 fingers of 20 um} 360 -470 0 0 0.2 0.2 {}
 T {halves of 3 x 15 kohm in parallel, 1110 um2 each;
 W = 2.85 um is one of the kit's drawn widths;
 tap mismatch 3 sigma about 0.1% of vdd/2;
@@ -20,7 +20,7 @@ dummy R1 R4 R5 R2 R3 R6 dummy, tap at the top} 900 -260 0 0 0.2 0.2 {}
 T {lower switch: 3.7 ohm at ss_hot 1.62 V;
 L = 0.25 um leaks 3 nA at ff_hot, about
 an eighth of an equal switch at 0.15 um;
-drawn as two rows of 48 fingers of 5 um} 360 260 0 0 0.2 0.2 {}
+drawn as one row of 24 fingers of 20 um} 360 260 0 0 0.2 0.2 {}
 T {keeper: holds the tap at vdd while off,
 the level of zq in power-down; long
 so its off current stays under 1 pA;
@@ -91,7 +91,7 @@ spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -320 0 0 {name=M5
 L=0.15
 W=1200
-nf=240
+nf=60
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -140,7 +140,7 @@ mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 480 180 0 0 {name=M6
 L=0.25
 W=480
-nf=96
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
