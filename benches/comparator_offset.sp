@@ -4,13 +4,16 @@ Becat comparator offset and decision time through the zq and reference input net
 .include ../build/xschem/becat_comparator.spice
 .include ../build/xschem/becat_reference.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* reltol 1e-4: the default 1e-3 of 0.9 V is coarser than the 0.1 mV steps
+.options reltol=1e-4
 
 * zq steps once a cycle, on the rising clock edge as the trial code does:
 * warm cycles at the bottom, then up and down again in levels steps;
 * mode 1 toggles zq by overdrive around trip, for the decision time;
 * the control block sets period, levels and warm again, and center and trip
 .param period=100n levels=80 warm=2 span=4m step=0.1m
-.param span_swapped=20m step_swapped=0.5m
+* the swapped order reads the uncopied kick, 14 to 20 mV with the 64 um2 pair
+.param span_swapped=40m step_swapped=1m
 .param center=0.9 mode=0 trip=0 overdrive=1m
 * clock_low at vdd holds compare low, for the idle current
 .param clock_low=0
@@ -138,7 +141,8 @@ foreach setup straight swapped
     if invert_$setup > 0
       let bit = 1 - bit
     end
-    if k > 0
+    * the first warm cycles follow the operating point, not a decision
+    if k > $warm
       if bit <> last
         if k <= $warm + $levels
           if bit > last
@@ -169,7 +173,7 @@ foreach setup straight swapped
         end
       end
     else
-      if bit > 0
+      if k = $warm & bit > 0
         echo error: $setup decision is not low at the bottom step
         let failed = 1
       end

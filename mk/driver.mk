@@ -13,7 +13,7 @@ build/layout/becat_driver.gds: layout/becat_driver.tcl
 	  test -s build/layout/becat_driver.gds || { echo "layout-driver: see build/layout/becat_driver.log"; exit 1; }
 
 # LVS match and the extracted driver as signoff simulates it
-layout-extract-driver: build/extracted/becat_driver.spice
+layout-driver-extract: build/extracted/becat_driver.spice
 
 build/extracted/becat_driver.spice: build/layout/becat_driver.gds build/xschem/becat_driver.spice
 	signoff extract signoff/becat_driver.toml becat_driver
@@ -52,4 +52,4 @@ driver-edge-test:
 
 test: driver-edge-test
 
-.PHONY: layout-driver layout-extract-driver driver-edge-test
+.PHONY: layout-driver layout-driver-extract driver-edge-test

@@ -9,9 +9,9 @@ firing latch is common mode: 2.3 kohm of
 res_high_po at the tap's W = 2.85 um, its 2.5 kohm
 less zq's 0.2 kohm; 1.59 pF, its 1.47 pF MIM and
 the 0.12 pF of its resistors to substrate} -880 -460 0 0 0.2 0.2 {}
-T {input pair 32 um2: 0.86 mV pair sigma
-(3.36 mV um per device, x sqrt 2);
-0.95 mV input-referred in all} -560 -80 0 0 0.2 0.2 {}
+T {input pair 64 um2, 8 fingers of 8/1 a side:
+0.6 mV pair sigma (3.4 mV um per device, x sqrt 2);
+32 um2 drawn read 3.8 mV in one of 12 samples} -560 -80 0 0 0.2 0.2 {}
 T {nmos latch 1 um2: 6.1 mV pair sigma,
 0.062 of it reaches the input: 0.38 mV} -560 -200 0 0 0.2 0.2 {}
 T {pmos latch: under 0.01 of its
@@ -27,7 +27,6 @@ hvt pull-ups: at L = 0.15 um a plain pfet leaks
 52 nA at ff_hot} 880 -480 0 0 0.2 0.2 {}
 T {nand sr latch: holds the decision through
 reset until the logic samples it} 1520 -440 0 0 0.2 0.2 {}
-T {wire-load estimates, taken out once the cell is drawn} -600 250 0 0 0.2 0.2 {}
 N -700 -330 -700 -350 {lab=plus}
 N -700 -270 -700 -250 {lab=plus_gate}
 N -720 -300 -740 -300 {lab=vss}
@@ -132,40 +131,15 @@ N 1580 130 1580 170 {lab=not_decision}
 N 1820 130 1820 150 {lab=not_decision}
 N 1580 150 1820 150 {lab=not_decision}
 N 1580 230 1580 270 {lab=stack_reset}
-N -600 350 -600 330 {lab=minus}
-N -600 410 -600 430 {lab=vss}
-N -480 350 -480 330 {lab=tail}
-N -480 410 -480 430 {lab=vss}
-N -360 350 -360 330 {lab=drain_plus}
-N -360 410 -360 430 {lab=vss}
-N -240 350 -240 330 {lab=drain_minus}
-N -240 410 -240 430 {lab=vss}
-N -120 350 -120 330 {lab=latch_plus}
-N -120 410 -120 430 {lab=vss}
-N 0 350 0 330 {lab=latch_minus}
-N 0 410 0 430 {lab=vss}
-N 120 350 120 330 {lab=plus_gate}
-N 120 410 120 430 {lab=vss}
-N 240 350 240 330 {lab=fired_plus}
-N 240 410 240 430 {lab=vss}
-N 360 350 360 330 {lab=fired_minus}
-N 360 410 360 430 {lab=vss}
-N 480 350 480 330 {lab=set_low}
-N 480 410 480 430 {lab=vss}
-N 600 350 600 330 {lab=reset_low}
-N 600 410 600 430 {lab=vss}
-N 720 350 720 330 {lab=not_decision}
-N 720 410 720 430 {lab=vss}
 C {ipin.sym} -900 -760 0 0 {name=p1 lab=plus}
 C {ipin.sym} -900 -720 0 0 {name=p2 lab=minus}
 C {ipin.sym} -900 -680 0 0 {name=p3 lab=compare}
 C {opin.sym} -900 -640 0 0 {name=p4 lab=decision}
 C {iopin.sym} -900 -600 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -900 -560 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -700 -300 0 0 {name=R1
-W=2.85
+C {sky130_fd_pr/res_high_po_2p85.sym} -700 -300 0 0 {name=R1
 L=18.9
-model=res_high_po
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} -700 -350 2 0 {name=l1 sig_type=std_logic lab=plus}
@@ -240,7 +214,7 @@ C {lab_pin.sym} -180 -240 2 0 {name=l16 sig_type=std_logic lab=latch_plus}
 C {lab_pin.sym} 180 -240 0 0 {name=l17 sig_type=std_logic lab=latch_minus}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -60 0 0 {name=M2
 L=1
-W=32
+W=64
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -255,7 +229,7 @@ C {lab_pin.sym} -240 -60 0 0 {name=l18 sig_type=std_logic lab=plus_gate}
 C {lab_pin.sym} -160 -60 2 0 {name=l19 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -60 0 1 {name=M3
 L=1
-W=32
+W=64
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -617,63 +591,3 @@ C {lab_pin.sym} 1600 300 2 0 {name=l94 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 350 2 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 150 2 0 {name=l96 sig_type=std_logic lab=not_decision}
 C {lab_pin.sym} 1580 250 2 0 {name=l97 sig_type=std_logic lab=stack_reset}
-C {capa.sym} -600 380 0 0 {name=C2
-m=1
-value=5f}
-C {lab_pin.sym} -600 330 2 0 {name=l98 sig_type=std_logic lab=minus}
-C {lab_pin.sym} -600 430 2 0 {name=l99 sig_type=std_logic lab=vss}
-C {capa.sym} -480 380 0 0 {name=C3
-m=1
-value=2f}
-C {lab_pin.sym} -480 330 2 0 {name=l100 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -480 430 2 0 {name=l101 sig_type=std_logic lab=vss}
-C {capa.sym} -360 380 0 0 {name=C4
-m=1
-value=2f}
-C {lab_pin.sym} -360 330 2 0 {name=l102 sig_type=std_logic lab=drain_plus}
-C {lab_pin.sym} -360 430 2 0 {name=l103 sig_type=std_logic lab=vss}
-C {capa.sym} -240 380 0 0 {name=C5
-m=1
-value=2f}
-C {lab_pin.sym} -240 330 2 0 {name=l104 sig_type=std_logic lab=drain_minus}
-C {lab_pin.sym} -240 430 2 0 {name=l105 sig_type=std_logic lab=vss}
-C {capa.sym} -120 380 0 0 {name=C6
-m=1
-value=3f}
-C {lab_pin.sym} -120 330 2 0 {name=l106 sig_type=std_logic lab=latch_plus}
-C {lab_pin.sym} -120 430 2 0 {name=l107 sig_type=std_logic lab=vss}
-C {capa.sym} 0 380 0 0 {name=C7
-m=1
-value=3f}
-C {lab_pin.sym} 0 330 2 0 {name=l108 sig_type=std_logic lab=latch_minus}
-C {lab_pin.sym} 0 430 2 0 {name=l109 sig_type=std_logic lab=vss}
-C {capa.sym} 120 380 0 0 {name=C8
-m=1
-value=5f}
-C {lab_pin.sym} 120 330 2 0 {name=l110 sig_type=std_logic lab=plus_gate}
-C {lab_pin.sym} 120 430 2 0 {name=l111 sig_type=std_logic lab=vss}
-C {capa.sym} 240 380 0 0 {name=C9
-m=1
-value=1f}
-C {lab_pin.sym} 240 330 2 0 {name=l112 sig_type=std_logic lab=fired_plus}
-C {lab_pin.sym} 240 430 2 0 {name=l113 sig_type=std_logic lab=vss}
-C {capa.sym} 360 380 0 0 {name=C10
-m=1
-value=1f}
-C {lab_pin.sym} 360 330 2 0 {name=l114 sig_type=std_logic lab=fired_minus}
-C {lab_pin.sym} 360 430 2 0 {name=l115 sig_type=std_logic lab=vss}
-C {capa.sym} 480 380 0 0 {name=C11
-m=1
-value=1f}
-C {lab_pin.sym} 480 330 2 0 {name=l116 sig_type=std_logic lab=set_low}
-C {lab_pin.sym} 480 430 2 0 {name=l117 sig_type=std_logic lab=vss}
-C {capa.sym} 600 380 0 0 {name=C12
-m=1
-value=1f}
-C {lab_pin.sym} 600 330 2 0 {name=l118 sig_type=std_logic lab=reset_low}
-C {lab_pin.sym} 600 430 2 0 {name=l119 sig_type=std_logic lab=vss}
-C {capa.sym} 720 380 0 0 {name=C13
-m=1
-value=1f}
-C {lab_pin.sym} 720 330 2 0 {name=l120 sig_type=std_logic lab=not_decision}
-C {lab_pin.sym} 720 430 2 0 {name=l121 sig_type=std_logic lab=vss}
