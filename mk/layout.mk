@@ -18,7 +18,8 @@ layout-extract: build/extracted/becat_array.spice
 build/extracted/becat_array.spice: build/layout/becat_array.gds build/schematic/becat_array.spice
 	signoff extract signoff/becat_array.toml becat_array
 
-layout-picture: build/layout/becat_array.gds scripts/plot_layout.py
+layout-picture: build/layout/becat_array.gds build/layout/becat_reference.gds build/layout/becat_comparator.gds \
+                build/layout/becat_driver.gds scripts/plot_layout.py
 	@test -n "$$PYTHON_EXE" || { echo "layout-picture: PYTHON_EXE (a Python with KLayout's module) is not set"; exit 1; }
 	$$PYTHON_EXE scripts/plot_layout.py
 

@@ -25,6 +25,28 @@ class Device:
         """The two nets a resistor joins, or a MOSFET's source and drain."""
         return self.terminals[1], self.terminals[2]
 
+    @property
+    def gate(self):
+        """The first terminal: a MOSFET's gate."""
+        return self.terminals[0]
+
+    @property
+    def nets(self):
+        return list(self.terminals)
+
+    @property
+    def length(self):
+        return self.parameters.get("l", 0.0)
+
+    @property
+    def width(self):
+        return self.parameters.get("w", 0.0)
+
+    @property
+    def centre(self):
+        """Centre of a gate drawn with its channel along x, as the layout scripts draw them."""
+        return (self.x + self.length / 2, self.y + self.width / 2)
+
 
 @dataclass
 class Extraction:
@@ -67,6 +89,7 @@ def read(path):
         lines = handle.read().splitlines()
     extraction = Extraction()
     unit = None
+    aliases = {}
     for number, line in enumerate(lines, 1):
         try:
             words = shlex.split(line)
@@ -96,13 +119,33 @@ def read(path):
             pairs = [(_number(a, path, number), _number(p, path, number)) for a, p in zip(words[7::2], words[8::2])]
             area, perimeter = next(((a * unit * unit, p * unit) for a, p in pairs if a > 0), (0.0, 0.0))
             extraction.nodes[words[1]] = (x, y, words[6], area, perimeter)
+        elif key == "equiv":
+            if len(words) != 3:
+                raise ValueError(f"{path}: line {number}: equiv needs two names: {line}")
+            aliases.setdefault(words[1], set()).add(words[2])
+            aliases.setdefault(words[2], set()).add(words[1])
         elif key == "device":
             extraction.devices.append(_device(words, unit, path, number, line))
     if unit is None:
         raise ValueError(f"{path}: no scale line")
     if not extraction.devices:
         raise ValueError(f"{path}: no devices")
+    for device in extraction.devices:
+        device.terminals = [_labelled(net, aliases) for net in device.terminals]
+        device.substrate = _labelled(device.substrate, aliases)
     return extraction
+
+
+def _labelled(net, aliases):
+    """A net's labelled name among its equivalents: one without '#' or '/', else the first in order."""
+    group, todo = {net}, [net]
+    while todo:
+        for other in aliases.get(todo.pop(), ()):
+            if other not in group:
+                group.add(other)
+                todo.append(other)
+    labelled = sorted(name for name in group if "#" not in name and "/" not in name)
+    return labelled[0] if labelled else sorted(group)[0]
 
 
 def _device(words, unit, path, number, line):

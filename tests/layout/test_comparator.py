@@ -6,7 +6,7 @@ import unittest
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import drawn_devices  # noqa: E402
+import magic_extraction  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 GDS = os.path.join(ROOT, "build", "layout", "becat_comparator.gds")
@@ -88,11 +88,11 @@ def mirror_problems(devices, tolerance=0.01):
     messages = []
     for device in sided:
         x, y = device.centre
-        wanted = (image(device.gate), sorted(image(net) for net in device.terminals))
+        wanted = (image(device.gate), sorted(image(net) for net in device.ends()))
         if not any(other.model == device.model and abs(other.length - device.length) < 1e-6
                    and abs(other.width - device.width) < 1e-6
                    and abs(other.centre[0] - (2 * middle - x)) < tolerance and abs(other.centre[1] - y) < tolerance
-                   and (image(image(other.gate)), sorted(image(image(net)) for net in other.terminals)) == wanted
+                   and (image(image(other.gate)), sorted(image(image(net)) for net in other.ends())) == wanted
                    for other in sided):
             messages.append(f"{device.model} with gate {device.gate} at ({x:.3f}, {y:.3f}) um "
                             f"has no mirror image about x = {middle:.3f} um")
@@ -104,7 +104,7 @@ def problems(devices):
 
 
 def case(name):
-    return drawn_devices.read(os.path.join(CASES, name))
+    return magic_extraction.read(os.path.join(CASES, name)).devices
 
 
 class Reader(unittest.TestCase):
@@ -117,7 +117,7 @@ class Reader(unittest.TestCase):
         self.assertAlmostEqual(tail.width, 2.0)
         self.assertAlmostEqual(tail.centre[0], -0.25)
         self.assertAlmostEqual(tail.centre[1], 3.1)
-        self.assertEqual(tail.terminals, ["tail", "vss"])
+        self.assertEqual(list(tail.ends()), ["tail", "vss"])
         self.assertEqual(tail.substrate, "vss")
 
     def test_garbled_file_fails(self):
@@ -133,7 +133,7 @@ class Reader(unittest.TestCase):
             case("comparator_no_such_file.ext")
         with tempfile.TemporaryDirectory(prefix="comparator_") as folder:
             with self.assertRaises(OSError):
-                drawn_devices.extract(os.path.join(folder, "none.gds"), "becat_comparator", folder)
+                magic_extraction.extract(os.path.join(folder, "none.gds"), "becat_comparator", folder)
 
 
 class Geometry(unittest.TestCase):
@@ -184,7 +184,7 @@ class Drawn(unittest.TestCase):
         # fails while build/layout/becat_comparator.gds is missing: make layout-comparator first
         self.assertTrue(os.path.isfile(GDS), f"{GDS} is missing")
         with tempfile.TemporaryDirectory(prefix="comparator_") as folder:
-            devices = drawn_devices.read(drawn_devices.extract(GDS, "becat_comparator", folder))
+            devices = magic_extraction.read(magic_extraction.extract(GDS, "becat_comparator", folder)).devices
         found = fingers(devices)
         self.assertEqual([len(found[net]) for net in INPUTS], [8, 8])
         messages = problems(devices)
