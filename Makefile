@@ -36,10 +36,22 @@ test: build
 	$(MAKE) ctrl-test
 
 # the whole check: unit tests, then every configuration signed off
+# The macro's run takes most of the time and leaves cores idle in its
+# serial steps, so the drawn blocks' runs go one after another beside it.
+# Every run goes on after another has failed; each log is printed whole.
+BLOCK_CONFIGURATIONS := $(filter-out signoff/becat.toml,$(CONFIGURATIONS))
+
 check: test
-	for configuration in $(CONFIGURATIONS); do \
-	  signoff run $$configuration | tee build/$$(basename $$configuration .toml).signoff.log || exit 1; \
-	done
+	@status=0; \
+	signoff run signoff/becat.toml > build/becat.signoff.log 2>&1 & macro=$$!; \
+	for configuration in $(BLOCK_CONFIGURATIONS); do \
+	  signoff run $$configuration -j 3 > build/$$(basename $$configuration .toml).signoff.log 2>&1 || status=1; \
+	done; \
+	wait $$macro || status=1; \
+	for configuration in $(BLOCK_CONFIGURATIONS) signoff/becat.toml; do \
+	  echo "signoff run $$configuration"; cat build/$$(basename $$configuration .toml).signoff.log; \
+	done; \
+	exit $$status
 
 # xschem writes a cell's subcircuit parameters only when the cell sits below
 # a parent, so each cell is netlisted through a one-instance wrapper; its exit

@@ -18,6 +18,10 @@ CASES = os.path.join(ROOT, "tests", "cases")
 specification = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches", "model.py"))
 model = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(model)
+specification = importlib.util.spec_from_file_location("heads", os.path.join(ROOT, "tests", "layout", "heads.py"))
+heads = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(heads)
+ARRAY_LAYOUT = os.path.join(ROOT, "build", "layout", "becat_array.gds")
 LEG_COLUMNS = ["v(pad)", "i(vsense_long)", "v(xlong.drain)", "i(vsense_short)", "v(xshort.drain)",
                "v(wire_pad)", "v(wire_zq)", "v(wire_vss)", "v(wire_vss_replica)"]
 
@@ -121,6 +125,13 @@ class Heads(unittest.TestCase):
         for contact in (0.0, -145.28, 1e9):
             with self.subTest(contact=contact), self.assertRaises(ModelError):
                 model_parameters.head_ohm(contact)
+
+
+class DrawnHeads(unittest.TestCase):
+
+    def test_drawn_array_has_the_model_count(self):
+        # the head term takes this count; fails while the array is not drawn
+        self.assertEqual(set(heads.read_head_cuts(ARRAY_LAYOUT)), {model_parameters.HEAD_CONTACTS})
 
 
 class SettingErrors(unittest.TestCase):
