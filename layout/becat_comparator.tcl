@@ -1,26 +1,10 @@
-set out_dir [expr {[info exists env(BECAT_LAYOUT_DIR)] ? $env(BECAT_LAYOUT_DIR) : "build/layout"}]
+source [file join [file dirname [info script]] draw.tcl]
 
-# coordinates in um on Magic's 5 nm grid; the cell is drawn about x = 0,
-# the plus side on the left and the minus side its mirror on the right
-proc um {value} { return "[format %.3f [expr {round($value / 0.005) * 0.005}]]um" }
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-proc label_at {name layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make
-}
-# inner net named for probes and the geometry test, not a port
-proc net_label {name layer x y} {
-    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name c $layer
-}
+# the cell is drawn about x = 0, the plus side on the left and the minus
+# side its mirror on the right
+
 proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
 proc via1_at {x y} { square metal1 $x $y 0.16; square metal2 $x $y 0.16; square via1 $x $y 0.13 }
-proc via2_at {x y} { square metal2 $x $y 0.2; square metal3 $x $y 0.25; square via2 $x $y 0.14 }
-proc via3_at {x y} { square metal3 $x $y 0.25; square metal4 $x $y 0.25; square via3 $x $y 0.16 }
 
 # sides: a net of the plus side and its mirror
 array set mirror_net {

@@ -1,17 +1,6 @@
 # two inverters side by side, nfets over the vss rail, hvt pfets in an
 # nwell under the vdd rail; gates vertical, contacted in the gap between
-set out_dir [expr {[info exists env(BECAT_LAYOUT_DIR)] ? $env(BECAT_LAYOUT_DIR) : "build/layout"}]
-
-proc um {value} { return "[format %.3f [expr {round($value / 0.005) * 0.005}]]um" }
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-proc label_at {name layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # geometry in um
 set width 2.6

@@ -1,4 +1,4 @@
-set out_dir [expr {[info exists env(BECAT_LAYOUT_DIR)] ? $env(BECAT_LAYOUT_DIR) : "build/layout"}]
+source [file join [file dirname [info script]] draw.tcl]
 
 # row of the string from left to right; the tap strap joins the upper ends
 # of every live segment, the string's ends are at the lower ends
@@ -13,36 +13,11 @@ set segment_pitch 3.33       ;# the kit generator's stripe pitch at W = 2.85
 set head_low 64.975          ;# head metal1 from the resistor's centre
 set head_high 67.02
 
-proc um {value} { return "[format %.3f [expr {round($value / 0.005) * 0.005}]]um" }
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-proc label_at {name layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make
-}
-proc net_label {name layer x y} {
-    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name c $layer
-}
 proc via1_at {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
-proc via2_at {x y} {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-proc via3_at {x y} {
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
 # a kit device from the generator, its origin (the device's centre) at x y
 set devices 0
 proc device {generator x y parameters} {

@@ -1,22 +1,11 @@
 # becat_driver drawn by layout/becat_driver.tcl
 layout-driver: build/layout/becat_driver.gds
 
-# magic exits 0 after a script error, so the printed area and a clean drc
-# count are required too
-build/layout/becat_driver.gds: layout/becat_driver.tcl
-	@mkdir -p build/layout
-	rm -f build/layout/becat_driver.gds
-	magic -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) layout/becat_driver.tcl < /dev/null > build/layout/becat_driver.log 2>&1
-	grep -E '^(area|drc errors) = |^drc: ' build/layout/becat_driver.log
-	@grep -q '^area = ' build/layout/becat_driver.log && grep -q '^drc errors = 0$$' build/layout/becat_driver.log && \
-	  ! grep -qiE '^error|invalid command|expected' build/layout/becat_driver.log && \
-	  test -s build/layout/becat_driver.gds || { echo "layout-driver: see build/layout/becat_driver.log"; exit 1; }
+# the script's own drc count must be zero too
+build/layout/becat_driver.gds: layout/becat_driver.tcl layout/draw.tcl
+	$(call draw_layout,becat_driver,&& grep -q '^drc errors = 0$$' build/layout/becat_driver.log)
 
-# LVS match and the extracted driver as signoff simulates it
 layout-driver-extract: build/extracted/becat_driver.spice
-
-build/extracted/becat_driver.spice: build/layout/becat_driver.gds build/xschem/becat_driver.spice
-	signoff extract signoff/becat_driver.toml becat_driver
 
 build: build/layout/becat_driver.gds
 
