@@ -164,10 +164,7 @@ def main(arguments):
             raise ModelError("not under signoff: give --folder and --corner")
 
         values, silicon, notes = model_parameters.parameters(folder, header, netlist)
-        parameter_file = os.path.join(folder, "model_parameters.txt")
-        model_parameters.write_parameters(parameter_file, values, ["extracted array"] + notes)
-        silicon_file = os.path.join(folder, "model_parameters_silicon.txt")
-        model_parameters.write_parameters(silicon_file, silicon, ["schematic leg with heads"] + notes)
+        parameter_file, silicon_file = model_parameters.write_sets(folder, values, silicon, notes)
         print("parameters: " + ", ".join(f"{name} {values[name]:.6g}" for name in model_parameters.NAMES))
         print("silicon parameters: " + ", ".join(f"{name} {silicon[name]:.6g}" for name in model_parameters.NAMES))
 

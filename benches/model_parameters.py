@@ -249,6 +249,14 @@ def write_parameters(path, values, comments=()):
             handle.write(f"{name} = {values[name]:.9e}\n")
 
 
+def write_sets(folder, values, silicon, notes):
+    """Writes the judged and the silicon parameter files in folder; returns their paths."""
+    paths = (os.path.join(folder, "model_parameters.txt"), os.path.join(folder, "model_parameters_silicon.txt"))
+    write_parameters(paths[0], values, ["extracted array"] + notes)
+    write_parameters(paths[1], silicon, ["schematic leg with heads"] + notes)
+    return paths
+
+
 def read_parameters(path):
     """Reads a parameter file as becat_model does: every name, numbers only."""
     if not os.path.isfile(path):
@@ -378,9 +386,7 @@ def main(arguments):
         if not header or not netlist:
             header, netlist = corner_header(folder, options.corner)
         values, silicon, notes = parameters(folder, header, netlist)
-        write_parameters(os.path.join(folder, "model_parameters.txt"), values, ["extracted array"] + notes)
-        write_parameters(os.path.join(folder, "model_parameters_silicon.txt"), silicon,
-                         ["schematic leg with heads"] + notes)
+        write_sets(folder, values, silicon, notes)
     except ModelError as error:
         print(f"model_parameters: {error}")
         return 1

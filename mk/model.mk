@@ -8,9 +8,9 @@ model: build/xschem/becat_leg.spice build/xschem/becat_comparator.spice build/xs
 	@grep -q '^model $(MODEL_CORNER): error_ohm=' build/model_work/model.$(MODEL_CORNER).log || \
 	  { echo "model: no error_ohm at $(MODEL_CORNER), see build/signoff/becat.sim.model/spec/model/$(MODEL_CORNER)"; exit 1; }
 
-# the model's parameters alone, from block runs outside signoff
-model-parameters: build/xschem/becat_leg.spice build/xschem/becat_comparator.spice build/xschem/becat_reference.spice \
-                  build/layout/becat_array_wiring.spice
+# the model's parameter files alone, from block runs outside signoff
+model-parameters: build/xschem/becat_leg.spice build/layout/becat_array_wiring.spice build/extracted/becat_array.spice \
+                  build/extracted/becat_comparator.spice build/extracted/becat_reference.spice
 	python3 benches/model_parameters.py build/model_work/parameters/$(MODEL_CORNER) --corner $(MODEL_CORNER)
 
 .PHONY: model model-parameters
