@@ -70,6 +70,12 @@ order, as signoff supplies a drawn block's extracted netlist ahead of its
 schematic) that defines a subcircuit the deck uses. A subcircuit that no
 netlist defines stops the run.
 
+The reference, driver and comparator benches were run again on revision
+049d29a, with the drawn blocks' schematics: the driver as one fixed cell,
+the reference with 20 um switch fingers and the comparator with its 64 um2
+pair. The array and overshoot figures are from revision da777b0, before the
+driver became one fixed cell, and were not run again.
+
 No block stopped working at a crossing, and none missed its budget. No block
 was changed for the crossings. The driver bench was brought up to the current
 leg, whose lower switch has a source port apart from vss and fingers of 2 um,
@@ -81,7 +87,7 @@ Reference
 becat_reference, ``benches/reference.sp``. The gating switches must each stay
 under 0.1% of a half of the string. Each half, taken as half the supply over
 the string current, is 4.12 kohm at ss_low_cold, where the upper switch is
-3.86 ohm (0.094%), the largest share of any crossing. The tap's own error
+3.78 ohm (0.092%), the largest share of any crossing. The tap's own error
 moves the calibrated r50 by about twice its value, under 0.04% at every
 crossing. The source resistance is what the comparator's zq-side copy must
 match, and it follows the resistor set (2.06 to 2.94 kohm).
@@ -98,21 +104,21 @@ match, and it follows the resistor set (2.06 to 2.94 kohm).
      - ff_hot_low_supply
      - ss_cold_high_supply
    * - tap_error_pct
-     - -0.0049
-     - -0.0179
-     - -0.0020
-     - -0.0070
-     - 0.0008
+     - -0.0046
+     - -0.0176
+     - -0.0016
+     - -0.0064
      - 0.0012
-     - -0.0087
+     - 0.0016
+     - -0.0084
    * - settle_ns
-     - 32.9
-     - 26.4
-     - 27.7
-     - 39.3
-     - 41.8
-     - 26.9
-     - 39.5
+     - 34.17
+     - 27.47
+     - 28.77
+     - 40.80
+     - 43.40
+     - 28.03
+     - 40.97
    * - supply_current_ua
      - 180.5
      - 196.8
@@ -122,29 +128,29 @@ match, and it follows the resistor set (2.06 to 2.94 kohm).
      - 183.7
      - 180.2
    * - switch_upper_ohm
-     - 3.147
-     - 3.861
-     - 3.874
-     - 2.639
-     - 2.753
-     - 3.223
-     - 3.024
+     - 3.080
+     - 3.780
+     - 3.782
+     - 2.567
+     - 2.694
+     - 3.169
+     - 2.947
    * - switch_lower_ohm
-     - 2.662
-     - 2.389
-     - 3.706
-     - 1.866
-     - 2.851
-     - 3.332
-     - 2.068
+     - 2.623
+     - 2.331
+     - 3.642
+     - 1.854
+     - 2.843
+     - 3.306
+     - 2.025
    * - leakage_na
-     - 0.061
+     - 0.0555
      - 0.0055
-     - 1.132
-     - 0.014
-     - 2.817
-     - 2.359
-     - 0.013
+     - 1.123
+     - 0.0142
+     - 2.705
+     - 2.293
+     - 0.0126
    * - tap_off_v
      - 1.800
      - 1.620
@@ -154,24 +160,23 @@ match, and it follows the resistor set (2.06 to 2.94 kohm).
      - 1.620
      - 1.980
    * - source_resistance_ohm
-     - 2493
-     - 2058
-     - 2188
-     - 2768
-     - 2944
-     - 2205
-     - 2747
+     - 2493.1
+     - 2057.7
+     - 2188.2
+     - 2768.0
+     - 2943.7
+     - 2204.9
+     - 2746.8
 
 Driver
 ------
 
-becat_driver, ``benches/driver.sp``. The two-finger driver drives the base
-leg's 16 units and its half-LSB element (388 um of gate), and the one-finger
-driver drives the bank's top bit of 8 units (192 um), the heaviest gate net on
-a one-finger driver. Delays are from the input's half-supply crossing to the
-output's, and edges from 10 to 90%. Every edge is under 2.4 ns against a
-100 ns clock period. Leakage is each driver's supply current with its output
-low.
+becat_driver, ``benches/driver.sp``, one fixed cell. Two drivers in parallel
+drive the base leg's 16 units and its half-LSB element (388 um of gate), and
+one drives the bank's top bit of 8 units (192 um). Delays are from the input's
+half-supply crossing to the output's, and edges from 10 to 90%. Every edge is
+under 2.4 ns against a 100 ns clock period. Leakage is each driver's supply
+current with its output low.
 
 .. list-table::
    :header-rows: 1
@@ -185,85 +190,85 @@ low.
      - ff_hot_low_supply
      - ss_cold_high_supply
    * - base_delay_rise_ns
-     - 0.673
-     - 0.936
-     - 0.809
-     - 0.648
-     - 0.668
-     - 0.763
-     - 0.663
+     - 0.6658
+     - 0.9518
+     - 0.8203
+     - 0.6445
+     - 0.6635
+     - 0.7570
+     - 0.6668
    * - base_delay_fall_ns
-     - 0.713
-     - 0.904
-     - 1.011
-     - 0.536
-     - 0.611
-     - 0.775
-     - 0.651
+     - 0.7082
+     - 0.9155
+     - 1.031
+     - 0.5252
+     - 0.5966
+     - 0.7583
+     - 0.6544
    * - base_edge_rise_ns
-     - 1.531
-     - 2.309
-     - 1.934
-     - 1.415
-     - 1.404
-     - 1.763
-     - 1.478
+     - 1.532
+     - 2.324
+     - 1.946
+     - 1.426
+     - 1.405
+     - 1.768
+     - 1.487
    * - base_edge_fall_ns
-     - 1.069
-     - 1.153
-     - 1.457
-     - 0.802
-     - 0.991
-     - 1.176
-     - 0.946
+     - 1.070
+     - 1.173
+     - 1.480
+     - 0.7988
+     - 0.9887
+     - 1.168
+     - 0.9543
    * - bank_delay_rise_ns
-     - 0.642
-     - 0.917
-     - 0.785
-     - 0.630
-     - 0.647
-     - 0.733
-     - 0.649
+     - 0.6430
+     - 0.9153
+     - 0.7876
+     - 0.6326
+     - 0.6496
+     - 0.7355
+     - 0.6481
    * - bank_delay_fall_ns
-     - 0.686
-     - 0.875
-     - 0.993
-     - 0.513
-     - 0.582
-     - 0.737
-     - 0.632
+     - 0.6873
+     - 0.8804
+     - 0.9971
+     - 0.5138
+     - 0.5841
+     - 0.7384
+     - 0.6336
    * - bank_edge_rise_ns
-     - 1.516
-     - 2.302
-     - 1.924
-     - 1.398
-     - 1.387
-     - 1.738
+     - 1.515
+     - 2.300
+     - 1.926
+     - 1.411
+     - 1.393
+     - 1.749
      - 1.472
    * - bank_edge_fall_ns
-     - 1.061
-     - 1.157
-     - 1.460
-     - 0.795
-     - 0.975
-     - 1.153
-     - 0.945
+     - 1.060
+     - 1.156
+     - 1.467
+     - 0.7962
+     - 0.9779
+     - 1.154
+     - 0.9455
    * - base_leakage_na
-     - 0.0059
      - 0.0097
-     - 0.0108
-     - 0.0085
-     - 0.0969
-     - 0.0636
-     - 0.0111
+     - 0.0264
+     - 0.0331
+     - 0.0126
+     - 0.1703
+     - 0.1224
+     - 0.0150
    * - bank_leakage_na
      - 0.0049
-     - 0.0089
-     - 0.0121
-     - 0.0063
-     - 0.0898
-     - 0.0609
-     - 0.0075
+     - 0.0088
+     - 0.0115
+     - 0.0064
+     - 0.0893
+     - 0.0604
+     - 0.0076
 
 Comparator
 ----------
@@ -275,15 +280,16 @@ The swapped setup puts the tap on plus, behind the zq-side copy of its own
 network, and zq straight on minus. It shows the kick with both source networks
 unequal and is no product wiring.
 
-The product's offset is at most 0.351 mV (ss_low_hot), against 0.150 mV at
-tt. It is largest at the three crossings with the low resistor set (0.32 to
-0.35 mV), where the tap's source resistance is lowest (2.06 to 2.21 kohm)
+The product's offset is at most 0.555 mV (ss_low_hot), against 0.358 mV at
+tt. It is largest at the three crossings with the low resistor set (0.39 to
+0.55 mV), where the tap's source resistance is lowest (2.06 to 2.21 kohm)
 while zq's own 200 ohm does not move. That is the likely cause, but no run has
 separated it. At 1.62 V a 1% error of the replica moves zq by 4.05 mV, so
-0.351 mV is 0.09% of r50, against the comparator's share of 1.0% of the
-random budget. Every decision takes under 2.1 ns of the 50 ns that
-compare is high. Mismatch is not part of this bench, so the input-referred
-sigma of at most 1.2 mV is not checked here.
+0.555 mV is 0.14% of r50, against the comparator's share of 1.0% of the
+random budget. Every decision takes under 2.7 ns of the 50 ns that
+compare is high. Mismatch is not part of this bench; the input-referred
+offset under mismatch is row comparator_offset of the becat_comparator
+configuration, on the extracted comparator at the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -297,61 +303,61 @@ sigma of at most 1.2 mV is not checked here.
      - ff_hot_low_supply
      - ss_cold_high_supply
    * - offset_mv
-     - 0.150
-     - 0.318
-     - 0.351
-     - 0.055
-     - 0.202
-     - 0.349
-     - 0.052
+     - 0.3580
+     - 0.3910
+     - 0.5550
+     - 0.1624
+     - 0.3668
+     - 0.5537
+     - 0.1593
    * - offset_plus_first_mv
-     - -0.149
-     - -0.318
-     - -0.351
-     - -0.055
-     - -0.202
-     - -0.349
-     - -0.051
+     - -0.3580
+     - -0.3910
+     - -0.5549
+     - -0.1624
+     - -0.3668
+     - -0.5536
+     - -0.1593
    * - offset_minus_first_mv
-     - -0.150
-     - -0.219
-     - -0.349
-     - -0.051
-     - -0.101
-     - -0.346
-     - -0.052
+     - -0.3579
+     - -0.3910
+     - -0.5550
+     - -0.1623
+     - -0.3663
+     - -0.5537
+     - -0.1590
    * - offset_swapped_mv
-     - -10.65
-     - -10.38
-     - -12.45
-     - -9.03
-     - -9.36
-     - -12.96
-     - -8.98
+     - -17.38
+     - -16.78
+     - -19.95
+     - -14.17
+     - -15.86
+     - -20.96
+     - -14.05
    * - decision_ns
-     - 1.314
-     - 2.004
-     - 2.048
-     - 0.832
-     - 1.072
-     - 1.592
-     - 1.186
+     - 1.572
+     - 2.355
+     - 2.618
+     - 0.9618
+     - 1.237
+     - 1.942
+     - 1.236
    * - supply_current_ua
-     - 3.58
-     - 2.69
-     - 3.18
-     - 4.07
-     - 4.56
-     - 3.30
-     - 3.88
+     - 6.194
+     - 4.484
+     - 5.526
+     - 6.873
+     - 7.914
+     - 5.623
+     - 6.696
    * - idle_current_na
-     - 0.035
-     - 0.026
-     - 0.064
-     - 0.070
-     - 0.417
-     - 0.269
-     - 0.043
+     - 0.0575
+     - 0.0261
+     - 0.0849
+     - 0.0706
+     - 0.4372
+     - 0.2899
+     - 0.0435
 
 Array search
 ------------

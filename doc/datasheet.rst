@@ -48,15 +48,16 @@ Block diagram
      - ``xschem/becat_leg.sch``
      - the unit cell: res_generic_po (W = 2 um) and two stacked nfet_01v8
    * - becat_driver
-     - ``xschem/becat_driver.sch``
-     - inverter pair on every gate net
+     - ``xschem/becat_driver.sch``, drawn by ``layout/becat_driver.tcl``
+     - inverter pair of one fixed size on every gate net, two on the base
    * - becat_reference
-     - ``xschem/becat_reference.sch``
+     - ``xschem/becat_reference.sch``, drawn by ``layout/becat_reference.tcl``
      - gated res_high_po string, mid tap on a 1.47 pF MIM capacitor
    * - becat_comparator
-     - ``xschem/becat_comparator.sch``
-     - StrongARM latch and NAND SR latch; zq through a copy of the tap's
-       source network
+     - ``xschem/becat_comparator.sch``, drawn by
+       ``layout/becat_comparator.tcl``
+     - StrongARM latch with a 64 um2 input pair and NAND SR latch; zq
+       through a copy of the tap's source network
    * - becat_ctrl
      - ``rtl/becat_ctrl.sv``
      - input clock gate, pd reset synchroniser, sequencer, 6-bit SAR,
@@ -146,13 +147,16 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below is from the sign-off run of revision da777b0 (``.ci/run``
-on a clean clone, ``signoff run`` on ``signoff/becat.toml`` and
-``signoff/becat_array.toml``). The leg array is simulated as its extracted
-layout (Magic, capacitance only) with the drawn wiring resistance in series,
-the drivers, reference and comparator as schematics, and the logic as RTL
-co-simulated in Icarus (calibration), as its kit-cell netlist in transistors
-(power-down) or as RTL inside the model (logic rows). Resistance is V/I at a
+Every figure below is from the sign-off run of revision 049d29a (``.ci/run``
+on a clean clone, ``signoff run`` on each configuration in ``signoff/``).
+The leg array, drivers, reference and comparator are simulated as their
+extracted layouts (Magic, capacitance only), the array with its drawn wiring
+resistance in series. The wires between blocks are estimates (15 fF a gate
+net and on tap, decision, compare and the reference's enable). The logic is
+RTL co-simulated in Icarus behind kit-cell buffers (calibration), its
+kit-cell netlist in transistors (power-down) or RTL inside the model (logic
+rows); signoff labels the rows that simulate these kit cells "met on the
+schematic", because the kit cells have no extracted layout. Resistance is V/I at a
 pad voltage of 0.9 V. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot
 (1.62 V, -40 and 85 C, the kit's high resistor and capacitor sets) and
 ff_cold and ff_hot (1.98 V,
@@ -172,22 +176,22 @@ corner.
      - 47.5 to 52.5 ohm
      - 50.18 ohm
      - tt
-     - extracted array, whole macro
+     - every analog block extracted, whole macro
    * - 50 ohm setting after calibration, every corner (r50_corners)
      - 47.5 to 52.5 ohm
      - 50.23 ohm
      - ss_cold (least 50.15)
-     - extracted array, whole macro
+     - every analog block extracted, whole macro
    * - 50 ohm setting after calibration under mismatch (r50_mismatch)
      - 47.5 to 52.5 ohm
-     - 49.62 ohm
-     - ff_cold sample 5 (greatest 50.33)
-     - extracted array, whole macro
+     - 50.53 ohm
+     - ss_hot sample 11 (least 49.67)
+     - every analog block extracted, whole macro
    * - the same within 3% (r50_stretch, a stretch row)
      - 48.5 to 51.5 ohm
-     - 49.62 ohm
-     - ff_cold sample 5
-     - extracted array, whole macro
+     - 50.53 ohm
+     - ss_hot sample 11
+     - every analog block extracted, whole macro
    * - 50 ohm setting, array alone with an ideal decision, under mismatch
        (array_r50)
      - 47.5 to 52.5 ohm
@@ -204,19 +208,19 @@ corner.
      - at most 5 us
      - 1.20 us
      - ss_cold (1.10 elsewhere)
-     - whole macro, logic co-simulated
+     - every analog block extracted, logic co-simulated
    * - supply and pad current in power-down, pad at 0.9 V, clk running
        (powerdown_current)
      - at most 2 uA
-     - 0.057 uA
+     - 0.058 uA
      - ff_hot
-     - whole macro, logic as kit cells
+     - every analog block extracted, logic as kit cells
    * - supply current during calibration, terminated load excluded
        (calibration_current)
      - at most 5 mA
-     - 1.82 mA
+     - 1.83 mA
      - tt
-     - whole macro
+     - every analog block extracted
    * - largest switch voltage, legs off, pad 0 to 2.5 V through 50 ohm,
        vdd 1.62 V (overshoot_stress)
      - at most 1.98 V
@@ -226,8 +230,8 @@ corner.
    * - model against transistors at every setting, at the calibrated code
        (model_agreement)
      - at most 1.5 ohm
-     - 0.78 ohm
-     - ss_cold, setting 0 (least 0.11 at ss_hot)
+     - 0.0095 ohm
+     - ff_hot (least 0.0011 at ff_cold)
      - model against extracted array
    * - failures of the self-checking bench around the model (logic_bench)
      - 0
@@ -256,9 +260,31 @@ corner.
      - 0
      - one run
      - routed, stock flow
+   * - comparator input-referred offset at the trip, with the macro's
+       source networks, under mismatch (comparator_offset)
+     - -4.0 to 4.0 mV
+     - -1.46 mV
+     - ff_hot sample 6 (greatest +1.09)
+     - extracted comparator
+   * - reference tap against vdd/2, enabled, under mismatch (reference_tap)
+     - -0.15 to 0.15%
+     - +0.062%
+     - ff_hot sample 8 (least -0.055)
+     - extracted reference
+   * - slower 10 to 90% driver edge into the heaviest gate net
+       (driver_edge)
+     - at most 10 ns
+     - 3.06 ns
+     - ss_cold (least 1.79 at ff_hot)
+     - extracted driver into the extracted array
    * - drawn area of becat_array
      - 0.05 mm2 (budget)
      - 0.0480 mm2
+     -
+     - layout
+   * - drawn areas of becat_reference, becat_comparator and becat_driver
+     -
+     - 9697, 2638 and 18.1 um2
      -
      - layout
 
@@ -294,8 +320,8 @@ The calibration bench found these codes and figures at each corner:
      - 32 48 56 52 54 55
      - 50.16
      - 1.10
-     - 1.55
-     - 55 to 56
+     - 1.56
+     - 54 to 56
    * - ff_cold
      - 5
      - 32 16 8 4 6 5
@@ -308,7 +334,7 @@ The calibration bench found these codes and figures at each corner:
      - 32 16 24 20 18 17
      - 50.21
      - 1.10
-     - 2.08
+     - 2.09
      - 17 to 18
 
 The search trace lists the trial codes, and then the final code where the
@@ -370,9 +396,8 @@ added to every setting, so the other settings drift at the extreme corners.
 The table gives V/I at a pad voltage of 0.9 V at each corner after that
 corner's calibration, from the model and from the transistors (extracted
 array with its drawn wiring, each at its own calibrated code), as printed by
-the model bench of the sign-off run of revision da777b0. The model's code is
-one above the transistors' at four corners and two above at ss_cold, which
-is most of the difference (see Provenance).
+the model bench of the sign-off run of revision 049d29a. The model's code
+equals the transistors' at every corner.
 
 .. include:: datasheet_settings.rst
 
@@ -386,6 +411,35 @@ is most of the difference (see Provenance).
    V/I at the 50 ohm setting against pad voltage at each corner after
    calibration (model bench: the model and the extracted array).
 
+Silicon estimate
+----------------
+
+Neither simulated view has the poly contact heads, and the extracted
+switches carry the kit's default source and drain resistance. The model
+bench therefore also runs the model with the element fitted on the leg
+schematic, whose switches carry xschem's nrd = nrs = 0.29/W, and with two
+heads an element of the drawn five cuts at the technology file's 152 ohm a
+cut, scaled by the kit's poly contact resistance (rcp1) at the corner: 30.4
+ohm a head at tt. The kit's rcp1 is 1.47 times typical at the high resistor
+set and 0.42 times at the low set, before its temperature coefficient, a
+wider spread than the 12.5% that the plan assumed. This is an estimate, not a row. The table gives the
+calibrated code and each setting's error against 65 - n ohm after one
+calibration, from the model bench of the sign-off run of revision 049d29a.
+
+.. include:: datasheet_silicon.rst
+
+The heads lift the code by two to seven codes. At ss_hot the estimate puts
+it at 62, above 59, so the next revision of the array widens the bank. The
+50 ohm setting stays within 0.7% at every corner; 35 ohm reads +8.1% at
+ss_hot and 65 ohm +8.1% at ff_cold, because the bank's correction is added
+to every setting alike.
+
+The drawn stack has 0.09 um of diffusion from each gate to its contact row,
+nrd = nrs = 0.045 at W = 2 um. One stack finger with those reads 739 ohm at
+tt at 20 mV, against 788 ohm as extracted and 934 ohm with the schematic's
+0.29/W (``make stack-finger-tt``). The drawn diffusion supports the
+extracted view, within 7%, and the estimate's switch is the pessimistic side.
+
 Layout
 ------
 
@@ -394,7 +448,7 @@ stripes with the switch stacks at the band's edges, main and replica base
 units in one common-centroid group, the replica's bank and leg segments
 interdigitated with their main counterparts, a dummy stripe at each end and
 a substrate ring. It is 175 by 274 um, 0.0480 mm2 (signoff's figure
-becat_array.area_um2 = 48010 in the sign-off run of revision da777b0), with
+becat_array.area_um2 = 48010 in the sign-off run of revision 049d29a), with
 0.0258 mm2 of poly. It is clean in DRC (KLayout and Magic) and matches its
 schematic in LVS. The drawn
 wiring is 0.084 ohm at pad, 0.067 ohm at vss, 0.674 ohm at zq and 0.539 ohm
@@ -404,9 +458,48 @@ at vss_replica, as computed by the layout script.
 
    becat_array as drawn (``make layout-picture``).
 
+becat_reference is one row of eight res_high_po segments (W = 2.85 um,
+L = 130 um): a dummy, the upper and lower halves' segments in the order
+upper, lower, lower, upper, upper, lower, and a dummy. The halves' centroids
+lie a third of a segment pitch apart. The tap strap runs on metal2 over the
+segments' upper heads and is fed at its centre, the string's ends go down to
+two metal3 buses, and the 27 by 27 um MIM sits above the strap. The upper
+switch (60 fingers of 20 um) and the lower switch (24 fingers of 20 um) sit
+below, with the enable buffer and keeper, inside a substrate ring. It is
+41.1 by 234.3 um, 9697 um2 (becat_reference.area_um2).
+
+becat_comparator is drawn about one axis, the plus side on the left and the
+minus side its mirror. The input pair's 16 fingers of 8/1 form one
+common-centroid group with a dummy at each end, and the latch, reset and
+buffer devices are mirrored pairs. The plus side's 2.3 kohm res_high_po and
+its MIM sit on the left, routed as the minus input's track is on the right.
+It is 70.8 by 37.1 um, 2638 um2 (becat_comparator.area_um2).
+
+becat_driver is one fixed cell of two inverters, nfets of 1 um over the vss
+rail and hvt pfets of 3 um under the vdd rail, 2.6 by 6.9 um, 18.1 um2
+(becat_driver.area_um2). The base net takes two instances; every other gate
+net takes one.
+
+Each is clean in DRC (KLayout and Magic) and matches its schematic in LVS
+in the sign-off run of revision 049d29a. A test on the reference's drawn
+geometry and one on the comparator's check the centroids, the dummies, the
+tap strap and the mirrored pairs (``tests/layout``).
+
+.. figure:: becat_reference.png
+
+   becat_reference as drawn (``make layout-picture``).
+
+.. figure:: becat_comparator.png
+
+   becat_comparator as drawn (``make layout-picture``).
+
+.. figure:: becat_driver.png
+
+   becat_driver as drawn (``make layout-picture``).
+
 becat_ctrl is placed and routed by the kit's stock OpenROAD flow on
 sky130hd (``make flow``) as a block of 66.8 by 66.8 um. Synthesis gives
-191 cells, 15 of them flip-flops. The flow took 107 s of wall time and 132 s
+191 cells, 15 of them flip-flops. The flow took 125 s of wall time and 153 s
 of CPU in the same run.
 
 .. figure:: becat_ctrl.png
@@ -447,31 +540,34 @@ Integration notes
   external resistor and the pad voltage as real inputs, and gives pad_ohm
   and pad_current. Its parameters come from a file written by
   ``benches/model_parameters.py`` (block runs of the leg unit cell, the
-  comparator, the reference and the wiring at a corner), named by the
-  plusarg ``+becat_parameters=FILE``.
+  comparator, the reference and the wiring at a corner: the element from leg
+  0 of the extracted array), named by the
+  plusarg ``+becat_parameters=FILE``. The file from the extracted array
+  (``model_parameters.txt``) has no heads; ``model_parameters_silicon.txt``
+  holds the silicon estimate's schematic switch and heads.
 
 Provenance
 ----------
 
-The figures come from the sign-off run of revision da777b0: the whole macro
-in ngspice at five corners with the leg array as its extracted layout, and
-the model bench's own block runs at the same corners. The runs leave out the
+The figures come from the sign-off run of revision 049d29a: the whole macro
+in ngspice at five corners with the array, drivers, reference and comparator
+as their extracted layouts, each drawn block's own configuration, and the
+model bench's own block runs at the same corners. The runs leave out the
 following.
 
 - The extraction is capacitance only. The wiring resistance of pad, zq, vss
   and vss_replica is computed by the layout script from the drawn metal and
   cuts and put in series in every bench.
 - Neither the kit's resistor model nor the extraction has the poly contact
-  heads (about 25 ohm a 2 um head). Every group is drawn from one segment
-  length in the main network and the replica, so the heads add the same share
-  to both.
+  heads (30.4 ohm a 2 um head of five cuts at tt). Every group is drawn from
+  one segment length in the main network and the replica, so the heads add
+  the same share to both; the silicon estimate gives their effect.
 - Magic writes no source and drain resistance (nrd, nrs) for the extracted
-  switches, which read about 30% stronger a finger than in the leg
-  schematic. The model takes its switch from the leg schematic, so its code
-  is one or two above the transistors'.
+  switches, so the kit's defaults apply. The model takes its element from
+  the extracted array, the view that it is judged on.
 - The model fits the switch at the corner's supply and does not follow a
   different vdd for it. Off-leg leakage is not modelled.
-- The reference and comparator are simulated as schematics, and the drivers
-  as schematics with estimated wire loads.
+- The wires between blocks are estimated loads of 15 fF, and the logic's
+  kit cells are their SPICE netlists with no layout.
 - The flow times both corners on one parasitic set from the platform's
   nominal extraction rules.

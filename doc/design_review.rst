@@ -51,8 +51,11 @@ bench or test that covers it in this project.
      - serious
      - zq reaches the comparator through a series res_high_po and MIM that
        copy the tap's source network; input-referred sigma at most 1.2 mV.
-     - Built in becat_comparator; ``make comparator-offset`` (both input
-       orders, no locked row) and the r50 rows.
+     - Built in becat_comparator and drawn as the mirror of the minus
+       side's load. Row comparator_offset of the becat_comparator
+       configuration (extracted, the macro's source networks, 12 samples at
+       5 corners), ``make comparator-offset`` (both input orders) and the
+       r50 rows with every analog block extracted.
    * - 5
      - Trial and decision on the same rising edge decide each bit on the
        previous trial: code 15 (55.3 ohm) for a target of 27.
@@ -221,3 +224,87 @@ this project follow.
      - ``make ctrl-test`` and row logic_bench release pd in both phases of
        clk: ready must rise on the 12th rising edge in the RTL, the kit-cell
        netlist and the model alike.
+
+Review of the work beyond the specification
+-------------------------------------------
+
+These findings concern the signed-off revision and the plan's additions:
+the comparator, reference and drivers drawn, the bank code scaled to the
+setting, and background recalibration. Findings 24, 26 and 28 to 30 belong
+to the two modes, which this revision does not build yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - A background bench that waits 1024 cycles between calibrations with
+       the core clock co-simulated would take over an hour a corner.
+     - serious
+     - The bench restarts each background calibration by dropping recal
+       for three cycles; the period is checked on the model.
+     - Not built: the background mode and its bench come with the modes.
+   * - 25
+     - Contact heads are in neither view. Calibration cancels them where
+       the bank has range, not where a setting's code clamps, and they lift
+       silicon's code at ss_hot.
+     - serious
+     - A head term per element in the model, zero when it is judged against
+       the extracted array, and a printed silicon estimate; the bank is
+       widened in the next array revision if the estimate passes code 59 or
+       5%.
+     - The model bench prints silicon_code and silicon_worst_error_pct at
+       every corner (schematic leg with nrd and nrs, two heads of five cuts
+       an element at the kit's rcp1); the datasheet tabulates them.
+       ``tests/layout`` holds the drawn head cut count to the model's.
+   * - 26
+     - The update spike is neither bounded nor forced, and a combinational
+       scaler adds hazards that the co-simulation cannot show.
+     - serious
+     - Every leg and bank gate from a flip-flop, a 385 ohm step across code
+       32, row background_glitch, and a run on the kit-cell netlist.
+     - Not built: comes with the background mode.
+   * - 27
+     - The drawn reference's and comparator's rows cannot see their
+       layout: a reference drawn upper-then-lower, or a side-by-side input
+       pair, gives the same figures.
+     - serious
+     - A test on each script's drawn geometry.
+     - ``tests/layout/test_reference.py`` (upper and lower centroids within
+       one segment pitch, a dummy at each end, the tap strap at the centre)
+       and ``tests/layout/test_comparator.py`` (pair centroids within one
+       finger pitch, dummies at both ends, mirrored latch pairs), each with a
+       case that must fail; they catch the planted faults
+       reference_halves_apart and comparator_right_dummy_left_out.
+   * - 28
+     - recal on the input clock gate gets no edge after ready, and clocks
+       the logic in power-down.
+     - minor
+     - The input gate follows pd alone; recal only opens the core clock
+       gate.
+     - Not built: comes with the background mode.
+   * - 29
+     - Quantisation at other settings is ±(½ + ½ x 50/(65 - n)) LSB, not
+       ±½ LSB.
+     - minor
+     - Budget corrected.
+     - Not built: the settings bench comes with the scaled code.
+   * - 30
+     - Background current is about 21 uA at tt and 24 uA at 1.98 V, plus
+       the clocked logic, not 18 uA.
+     - minor
+     - Budget corrected.
+     - Not built: comes with the background mode.
+   * - 31
+     - The driver limit's reasoning left out the comparator's copy network;
+       settling to 0.1 LSB behind a 10 ns edge takes about 31 ns.
+     - minor
+     - Reasoning corrected; still inside the 50 ns phase.
+     - Row driver_edge of the becat_driver configuration: the drawn driver,
+       extracted, into the heaviest gate nets of the extracted array, five
+       corners.

@@ -195,16 +195,103 @@ Removal race at the fast corner
   0.20 ns at the fast corner, against the core clock that arrives later
   through the clock-gate cell. The flow's hold repair put in one buffer.
 
-Extracted switches stronger than the schematic leg
-  Magic writes no nrd or nrs, while the xschem leg gives each finger
-  nrd = nrs = 0.29/W, so one extracted finger reads 651 ohm at tt against
-  934 ohm in the leg schematic. The extracted main network and replica are
-  both about 0.8% stronger. The model takes its switch from the leg
-  schematic, so the transistors' code is one below the model's at every
-  corner run, which is most of the model's error. It is within the
-  specification's 1.5 ohm and is not corrected; which view matches silicon
-  is open.
+Model fitted on one view and judged on the other
+  The model took its switch from the xschem leg, whose fingers carry
+  nrd = nrs = 0.29/W, and was judged against the extracted array, where
+  Magic writes no nrd or nrs and the kit's defaults apply. One stack finger
+  reads 934 ohm at tt in the schematic and 788 ohm as extracted
+  (``make stack-finger-tt``), so the model's code was one or two above the
+  transistors' and model.error_ohm reached 0.78 ohm at ss_cold, most of it
+  the view difference. The model now fits its element on leg 0 of the
+  extracted array, through the drain net that the layout labels, and the
+  schematic leg serves only the silicon estimate. The drawn stack has
+  0.09 um of diffusion from each gate to its contact row, nrd = nrs = 0.045
+  at W = 2 um, and a finger with those reads 739 ohm at tt: 6% below the
+  extracted view and 21% below the schematic's. The drawn diffusion
+  therefore supports the extracted view, and the silicon estimate with the
+  schematic's resistance is the pessimistic side.
 
 ngspice reads < in let as a redirection
   A comparison written with < inside let gave an empty vector, and every leg
   stayed on. The deck uses lt.
+
+MIM bottom plate open in the reference's LVS
+  A minimum-size via2 near the MIM, or stacked on the guard ring's cuts, got
+  no cut in Magic's GDS, and Magic said only "3 problems occurred". The cut
+  strips are now larger than one cut and clear of the capacitor, and the
+  layout rule fails when Magic reports a problem.
+
+A via left out where the rows moved
+  Redrawing the reference's switches in fewer rows moved everything above
+  them, and the via2 at the tap strap's centre lost its cut: Magic places
+  cuts on a fixed grid, so a one-cut via holds a cut only where it happens
+  to meet the grid. That via and its via3 are now wider than the grid's
+  pitch.
+
+Reference switches too costly for the whole macro
+  The reference's switches drawn as 240 and 96 fingers of 5 um put 336
+  devices into every calibration transient, which took 117 s at tt against
+  89 s with the schematic reference. Fingers of 20 um (60 and 24) keep the
+  switch resistance and bring the run to 99 s.
+
+Latch-up spacing in the reference and comparator
+  The reference's pfet rows were up to 40 um from the only n-tap, and the
+  comparator's nmos row more than 15 um from a substrate tap (Magic's LU.2
+  and LU.3). Tap strips were added below, among and above the rows.
+
+Reference keeper too narrow for its straps
+  The 0.42 um keeper had no room for two via straps over its diffusion. It
+  is 1 um wide and 1.2 um long, the same W/L.
+
+Gate contacts on both sides
+  The kit's transistor generator alternates gate contacts above and below a
+  row even with botc 0. The reference's rows have gate bars on both sides,
+  joined on metal1 at the row's left.
+
+MIM counted twice by the extraction
+  The kit's MIM generator covers the whole top plate with metal4, and Magic
+  added 69 fF of metal4 to metal3 beside the comparator's copy capacitor,
+  which put -0.87 mV on plus. The comparator's MIM takes a contact strip
+  alone (ccov 10), 10 fF. The reference's MIM keeps full coverage, about 93
+  fF on the tap in all; the whole-macro calibration at tt read the same r50
+  and code as with the schematic reference.
+
+Comparator routing unbalanced
+  Gate and drain tracks at different heights left minus beside tail and
+  drain_minus beside vss, and half tracks of unequal length gave drain_plus
+  0.85 fF more: +2.2 mV of offset. The tracks swap places at the axis, a vss
+  shield runs between the gates and tail, and every half track reaches the
+  outer units. The offset without mismatch is now 0.03 mV at tt.
+
+Comparator pair too small as drawn
+  The 32 um2 pair, drawn as 8 separate 4/1 fingers a side, read 4.2 mV in
+  one tt sample of 12, 3.8 mV of it from the pair. Fingers of 8/1 (64 um2)
+  bring the sigma to 0.62 mV.
+
+First decision after the operating point
+  The first decision after the operating point is not a real one, and the
+  design-time offset bench's check at cycle 0 failed on the drawn
+  comparator's schematic. Its checks start after the warm cycles, as the
+  macro's three wake cycles do.
+
+Chattering decisions at the default tolerance
+  At reltol 1e-3 the decisions chattered at 0.1 mV steps at ss_low_cold.
+  Both comparator benches set reltol 1e-4.
+
+Driver contacts and edge bench
+  Magic's li.5 rule failed where the li over the diffusion contacts ended
+  flush with them; the li now runs 0.08 um past. The first edge bench ran
+  500 ns at a 10 ps step over the whole extracted array, 7 min 41 s at tt;
+  90 ns at a 100 ps step takes 84 s and moved the figure by under 0.05%.
+
+Heaviest net by count is not the slowest
+  The base net has 97 switch gates a driver, the most, but bank5 (96 on one
+  driver) carries more drawn wiring, 89 fF against 62 fF a driver, and its
+  rising edge is the slowest at every corner. The driver bench drives both
+  nets and reports the slower.
+
+Test modules shadowed by the benches
+  A layout test that put benches/ on the import path ahead of the test
+  packages made benches/logic.py and benches/model.py hide tests/logic and
+  tests/model, and discovery failed. The head count test moved beside the
+  model's tests, which load benches by path.
