@@ -299,7 +299,7 @@ def corner_header(folder, corner):
         for cell in DRAWN:
             path = os.path.join(ROOT, "build", "extracted", f"{cell}.spice")
             if not os.path.isfile(path):
-                raise ModelError(f"no {path}: run make layout-extract")
+                raise ModelError(f"no {path}: run make {os.path.relpath(path, ROOT)}")
             handle.write(f".include {path}\n")
     return header, netlist
 
