@@ -15,19 +15,20 @@ cboard zq 0 5p
 * pad held at 0.9 V, the resistance is V/I after ready
 vpad pad 0 0.9
 
-* 10 MHz clock, power-down released at 0.15 us, setting 15
+* 10 MHz clock, power-down released at 0.15 us, setting 15, recal low
 vclock clock_source 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
 rclock clock_source clk 50
 vpd pd_source 0 PWL(0 {vdd} 150n {vdd} 152n 0)
 rpd pd_source pd 50
 vhigh high 0 {vdd}
+rrecal 0 recal 1k
 rsetting4 0 setting4 1k
 rsetting3 high setting3 1k
 rsetting2 high setting2 1k
 rsetting1 high setting1 1k
 rsetting0 high setting0 1k
 
-xdut pad zq vdd 0 clk pd setting4 setting3 setting2 setting1 setting0 ready
+xdut pad zq vdd 0 clk pd recal setting4 setting3 setting2 setting1 setting0 ready
 + code5 code4 code3 code2 code1 code0 range_error becat
 
 * the chip's logic inputs on every output, on a supply of their own

@@ -18,13 +18,14 @@ rclock clock_source clk 50
 vpd pd_source 0 {vdd}
 rpd pd_source pd 50
 vhigh high 0 {vdd}
+rrecal 0 recal 1k
 rsetting4 0 setting4 1k
 rsetting3 high setting3 1k
 rsetting2 high setting2 1k
 rsetting1 high setting1 1k
 rsetting0 high setting0 1k
 
-xdut pad zq vdd 0 clk pd setting4 setting3 setting2 setting1 setting0 ready
+xdut pad zq vdd 0 clk pd recal setting4 setting3 setting2 setting1 setting0 ready
 + code5 code4 code3 code2 code1 code0 range_error becat
 
 * the chip's logic inputs on every output, on a supply of their own

@@ -1,6 +1,7 @@
 module becat_ctrl (
     input  logic        clk,
     input  logic        pd,
+    input  logic        recal,
     input  logic [4:0]  setting,
     input  logic        decision,
     output logic        ready,
@@ -14,13 +15,42 @@ module becat_ctrl (
     output logic        compare
 );
 
-    logic       input_clock;
-    logic       core_clock;
-    logic       core_enable;
-    logic [1:0] release_sync;
-    logic       reset_n;
-    logic       active;
-    logic [3:0] step;
+    // bank code of the typical fit, in half codes
+    // At tt the extracted array reads 50.18 ohm at code 27 with an LSB of
+    // 0.43 ohm there, so the 50 ohm setting is exact at N = 27.42, and the
+    // legs, sized for their settings at that code, are too. N is taken as
+    // 27.5, the nearest half code, so that the scaler works on whole half
+    // codes; the difference moves a scaled code by at most 0.04 code.
+    localparam int NOMINAL_HALF_CODES = 55;
+
+    logic        input_clock;
+    logic        core_clock;
+    logic        core_enable;
+    logic        apply_clock;
+    logic        apply_enable;
+    logic [1:0]  release_sync;
+    logic        reset_n;
+
+    logic        recal_meta;
+    logic        recal_seen;
+    logic [4:0]  setting_meta;
+    logic [4:0]  setting_seen;
+
+    logic [3:0]  step;
+    logic        active;
+    logic [5:0]  search;
+    logic [9:0]  period;
+    logic        recal_running;
+    logic [5:0]  calibrated;
+    logic [4:0]  setting_applied;
+
+    logic        start;
+    logic        finishing;
+    logic        abort;
+    logic        update;
+    logic        setting_change;
+    logic [5:0]  final_code;
+    logic [5:0]  scaled_code;
 
     // input clock gate
     // clk is stopped here while pd is high, so no flip-flop or clock-gate
@@ -41,64 +71,166 @@ module becat_ctrl (
 
     assign reset_n = release_sync[1];
 
-    // core clock gate
-    // The enable is low until the synchroniser releases, so the first core
-    // edge comes a whole cycle after reset release, and low again once
-    // ready is set, which stops the core clock for good.
-    assign core_enable = reset_n & ~ready;
+    // recal and setting synchronisers
+    always_ff @(posedge input_clock or negedge reset_n)
+        if (!reset_n) begin
+            recal_meta   <= 1'b0;
+            recal_seen   <= 1'b0;
+            setting_meta <= 5'd0;
+            setting_seen <= 5'd0;
+        end else begin
+            recal_meta   <= recal;
+            recal_seen   <= recal_meta;
+            setting_meta <= setting;
+            setting_seen <= setting_meta;
+        end
 
-    becat_clock_gate clock_gate (
+    // sequence conditions
+    // A calibration takes a start edge and nine more: wake at steps 1 to 3,
+    // search at 4 to 9, and the load or update on the edge at step 9. After
+    // ready one starts on the first edge with recal seen high, then every
+    // 1024 edges while it stays high.
+    assign start          = !active && (!ready || (recal_seen && (!recal_running || period == 10'd1023)));
+    assign finishing      = active && step == 4'd9;
+    assign abort          = active && ready && !recal_seen;
+    assign update         = finishing && !abort;
+    assign setting_change = ready && setting_seen != setting_applied;
+    assign final_code     = {search[5:1], decision};
+
+    // core clock gate
+    // The core runs until ready, then while recal is seen high or a
+    // background calibration is in progress, and one edge more after recal
+    // falls, which aborts or clears the period.
+    assign core_enable = reset_n && (!ready || recal_seen || recal_running || active);
+
+    becat_clock_gate core_gate (
         .clock      (input_clock),
         .enable     (core_enable),
         .gated_clock(core_clock)
     );
 
     // sequencer and sar
-    // step 0: idle, 1 to 3: wake with trial 100000, 4 to 9: search,
     // bit 9-step is decided by the comparator fired half a cycle earlier
     always_ff @(posedge core_clock or negedge reset_n)
         if (!reset_n) begin
-            step   <= 4'd0;
-            active <= 1'b0;
-            ready  <= 1'b0;
-            code   <= 6'd0;
-            range_error <= 1'b0;
-        end else if (!ready) begin
-            step <= step + 4'd1;
-            if (step == 4'd0) begin
+            step          <= 4'd0;
+            active        <= 1'b0;
+            ready         <= 1'b0;
+            search        <= 6'd0;
+            period        <= 10'd0;
+            recal_running <= 1'b0;
+        end else begin
+            recal_running <= ready && recal_seen;
+            period        <= start ? 10'd0 : period + 10'd1;
+            if (start) begin
+                step   <= 4'd1;
                 active <= 1'b1;
-                code   <= 6'b100000;
-            end
-            for (int bit_index = 0; bit_index < 6; bit_index++) begin
-                if (step == 4'(9 - bit_index))
-                    code[bit_index] <= decision;
-                if (bit_index < 5 && step == 4'(8 - bit_index))
-                    code[bit_index] <= 1'b1;
-            end
-            if (step == 4'd9) begin
+                search <= 6'b100000;
+            end else if (abort || finishing) begin
+                step   <= 4'd0;
                 active <= 1'b0;
+                search <= 6'd0;
                 ready  <= 1'b1;
-                range_error <= {code[5:1], decision} == 6'd0
-                            || {code[5:1], decision} == 6'd63;
+            end else if (active) begin
+                step <= step + 4'd1;
+                for (int bit_index = 1; bit_index < 6; bit_index++)
+                    if (step == 4'(9 - bit_index)) begin
+                        search[bit_index]     <= decision;
+                        search[bit_index - 1] <= 1'b1;
+                    end
             end
+        end
+
+    // bank code scaled to the setting
+    becat_code_scaler #(
+        .NOMINAL_HALF_CODES(NOMINAL_HALF_CODES)
+    ) scaler (
+        .code   (update ? final_code : calibrated),
+        .setting(setting_seen),
+        .scaled (scaled_code)
+    );
+
+    // gate registers
+    // Legs and bank load together on one edge, at the load or update and at
+    // each change of the synchronised setting, on a clock of their own that
+    // runs only then.
+    assign apply_enable = reset_n && (update || setting_change);
+
+    becat_clock_gate apply_gate (
+        .clock      (input_clock),
+        .enable     (apply_enable),
+        .gated_clock(apply_clock)
+    );
+
+    always_ff @(posedge apply_clock or negedge reset_n)
+        if (!reset_n) begin
+            calibrated      <= 6'd0;
+            range_error     <= 1'b0;
+            setting_applied <= 5'd0;
+            leg             <= 30'd0;
+            bank            <= 6'd0;
+        end else begin
+            if (update) begin
+                calibrated  <= final_code;
+                range_error <= final_code == 6'd0 || final_code == 6'd63;
+            end
+            setting_applied <= setting_seen;
+            bank            <= scaled_code;
+            // 31 lights all 30 legs as 30 does
+            for (int index = 0; index < 30; index++)
+                leg[index] <= 5'(index) < setting_seen;
         end
 
     // analog enables
     assign replica_on   = active;
     assign reference_on = active;
-    assign trial        = active ? code : 6'd0;
-    assign bank         = ready ? code : 6'd0;
+    assign trial        = search;
+    assign code         = ready ? calibrated : search;
 
     // comparator clock, evaluates while the core clock is low
     // pd is included so that the comparator does not fire a runt pulse when
     // pd rises with clk high, before the reset reaches active.
     assign compare = active & ~core_clock & ~pd;
 
-    // setting decoder, 31 lights all 30 legs as 30 does
-    always_comb
-        for (int index = 0; index < 30; index++)
-            leg[index] = ready && (5'(index) < setting);
+endmodule
 
+module becat_code_scaler #(
+    parameter int NOMINAL_HALF_CODES = 55
+) (
+    input  logic [5:0] code,
+    input  logic [4:0] setting,
+    output logic [5:0] scaled
+);
+    // code(n) = N + (c - N) 50 / (65 - n), rounded half up, is
+    // ceil(N) + floor(25 (2c - 2N) / (65 - n)) for N a half code, so only
+    // 25 / (65 - n) needs a table. 12 fraction bits and a bias of 1/130
+    // give every code and setting exactly; a test runs all 1984 of them.
+    localparam int FRACTION = 12;
+    localparam int BIAS = ((1 << FRACTION) + 129) / 130;
+
+    logic [FRACTION:0]          slope [32];
+    logic signed [7:0]          centred;
+    logic signed [FRACTION+9:0] product;
+    logic signed [9:0]          whole;
+
+    // setting 31 is taken as 30
+    for (genvar index = 0; index < 32; index++) begin : slope_table
+        localparam int DIVISOR = 65 - (index > 30 ? 30 : index);
+        assign slope[index] = (FRACTION + 1)'((50 * (1 << FRACTION) + DIVISOR) / (2 * DIVISOR));
+    end
+
+    assign centred = $signed({1'b0, code, 1'b0}) - 8'(NOMINAL_HALF_CODES);
+    assign product = centred * $signed({1'b0, slope[setting]}) + BIAS;
+    assign whole   = 10'((NOMINAL_HALF_CODES + 1) / 2) + 10'(product >>> FRACTION);
+
+    // held within 0 to 63
+    always_comb
+        if (whole < 0)
+            scaled = 6'd0;
+        else if (whole > 63)
+            scaled = 6'd63;
+        else
+            scaled = 6'(whole);
 endmodule
 
 module becat_clock_input (

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module becat_ctrl_cosim (
-    input  logic [7:0]  inputs,
+    input  logic [8:0]  inputs,
     output logic [29:0] legs,
     output logic [22:0] outputs
 );
@@ -10,8 +10,9 @@ module becat_ctrl_cosim (
     // subcircuit's ports. The legs have a vector of their own because the
     // icarus shim of d_cosim carries at most 32 bits in one port.
     becat_ctrl ctrl (
-        .clk         (inputs[7]),
-        .pd          (inputs[6]),
+        .clk         (inputs[8]),
+        .pd          (inputs[7]),
+        .recal       (inputs[6]),
         .setting     (inputs[5:1]),
         .decision    (inputs[0]),
         .ready       (outputs[22]),

@@ -3,6 +3,7 @@
 module becat_model (
     input  logic       clk,
     input  logic       pd,
+    input  logic       recal,
     input  logic [4:0] setting,
     input  real        vdd,            // supply, V
     input  real        external_ohm,   // board resistor from zq to vdd; 1e12 missing, 0 shorted
@@ -41,6 +42,7 @@ module becat_model (
     becat_ctrl ctrl (
         .clk         (clk),
         .pd          (pd),
+        .recal       (recal),
         .setting     (setting),
         .decision    (decision),
         .ready       (ready),

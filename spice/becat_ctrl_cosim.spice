@@ -1,4 +1,4 @@
-.subckt becat_ctrl vdd vss clk pd setting4 setting3 setting2 setting1 setting0 decision
+.subckt becat_ctrl vdd vss clk pd recal setting4 setting3 setting2 setting1 setting0 decision
 + ready code5 code4 code3 code2 code1 code0 range_error leg29 leg28 leg27 leg26 leg25 leg24 leg23
 + leg22 leg21 leg20 leg19 leg18 leg17 leg16 leg15 leg14 leg13 leg12 leg11 leg10 leg9
 + leg8 leg7 leg6 leg5 leg4 leg3 leg2 leg1 leg0 bank5 bank4 bank3 bank2 bank1 bank0
@@ -8,6 +8,7 @@
 * kit cells powered from the macro's supply, so the bench sees a real gate load
 xinput_clk clk vss vss vdd vdd clk_buffered sky130_fd_sc_hd__buf_1
 xinput_pd pd vss vss vdd vdd pd_buffered sky130_fd_sc_hd__buf_1
+xinput_recal recal vss vss vdd vdd recal_buffered sky130_fd_sc_hd__buf_1
 xinput_setting4 setting4 vss vss vdd vdd setting4_buffered sky130_fd_sc_hd__buf_1
 xinput_setting3 setting3 vss vss vdd vdd setting3_buffered sky130_fd_sc_hd__buf_1
 xinput_setting2 setting2 vss vss vdd vdd setting2_buffered sky130_fd_sc_hd__buf_1
@@ -18,15 +19,15 @@ xinput_decision decision vss vss vdd vdd decision_buffered sky130_fd_sc_hd__buf_
 * input bridges
 * A single threshold: an adc_bridge with in_low below in_high reports an unknown
 * state on every edge, which icarus takes as x, and 0-x-1 counts as two rising edges.
-ainput [ clk_buffered pd_buffered setting4_buffered setting3_buffered setting2_buffered
+ainput [ clk_buffered pd_buffered recal_buffered setting4_buffered setting3_buffered setting2_buffered
 + setting1_buffered setting0_buffered decision_buffered ]
-+ [ clk_digital pd_digital setting4_digital setting3_digital setting2_digital
++ [ clk_digital pd_digital recal_digital setting4_digital setting3_digital setting2_digital
 + setting1_digital setting0_digital decision_digital ] becat_ctrl_input
 .model becat_ctrl_input adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=50p fall_delay=50p
 
 * logic, model card from the deck
-alogic [ clk_digital pd_digital setting4_digital setting3_digital setting2_digital
+alogic [ clk_digital pd_digital recal_digital setting4_digital setting3_digital setting2_digital
 + setting1_digital setting0_digital decision_digital ]
 + [ leg29_digital leg28_digital leg27_digital leg26_digital leg25_digital leg24_digital
 + leg23_digital leg22_digital leg21_digital leg20_digital leg19_digital leg18_digital
