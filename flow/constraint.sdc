@@ -24,9 +24,19 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
-# setting comes from the chip's configuration registers on clk
-set_input_delay -clock clk -max 30 [get_ports {setting[*]}]
-set_input_delay -clock clk -min 0 [get_ports {setting[*]}]
+# setting and recal are asynchronous
+# Each bit reaches only the first flip-flop of a two-flip-flop synchroniser on
+# the input clock, and no edge of clk relates to their changes, so a setup or
+# hold check against clk would time a crossing that the synchronisers take
+# apart; they have no hold check. A bound of a tenth of a cycle keeps the
+# bits of one setting change within 10 ns of each other at their first
+# flip-flops, so that one edge at most splits them (legs and bank then wait
+# for both stages to agree, an edge later) and the change still reaches them
+# within 0.4 us.
+set asynchronous_inputs [get_ports {setting[*] recal}]
+set_input_delay -clock clk 0 $asynchronous_inputs
+set_max_delay 10 -ignore_clock_latency -from $asynchronous_inputs
+set_false_path -hold -from $asynchronous_inputs
 
 # decision
 # The comparator fires on the falling edge and its SR latch settles within
@@ -43,10 +53,20 @@ set_false_path -hold -from [get_ports pd]
 
 # outputs
 # Trial code and enables must settle before the comparator fires on the
-# falling edge, so every output is due half a cycle after the rising one.
-set data_outputs [get_ports {ready code[*] range_error leg[*] bank[*] trial[*] replica_on reference_on}]
+# falling edge, so these outputs are due half a cycle after the rising one.
+set data_outputs [get_ports {ready code[*] range_error trial[*] replica_on reference_on}]
 set_output_delay -clock clk -max 50 $data_outputs
 set_output_delay -clock clk -min 0 $data_outputs
+
+# leg and bank gates leave flip-flops
+# Legs and bank change together on one edge of their own gated clock, with no
+# logic between flip-flop and port, so each is due 5 ns after the rising edge:
+# clock gate, tree, clock to output and the port's load. A gate that came
+# through logic again (the scaler takes about 10 ns at the slow corner) would
+# miss it.
+set gate_outputs [get_ports {leg[*] bank[*]}]
+set_output_delay -clock clk -max 95 $gate_outputs
+set_output_delay -clock clk -min 0 $gate_outputs
 
 # compare is the comparator's clock
 # It rises a gate after clk falls and is due within 10 ns of that edge, so

@@ -18,3 +18,11 @@ foreach corner $::env(CORNERS) {
       -fields {slew cap fanout} -digits 3 >> $paths
   }
 }
+
+# the longest path inside the block, from the comparator's latch through
+# the search's last bit and the scaler to the bank's flip-flops, which has
+# half a cycle less the latch's 20 ns
+foreach corner $::env(CORNERS) {
+  report_checks -path_delay max -scenes $corner -from [get_ports decision] \
+    -format full_clock_expanded -fields {slew cap fanout} -digits 3 >> $paths
+}

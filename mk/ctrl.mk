@@ -16,13 +16,20 @@ build/synth/becat_ctrl.spice: build/synth/becat_ctrl.v scripts/verilog_to_spice.
 	  --cells $(CTRL_KIT)/spice/sky130_fd_sc_hd.spice --liberty $(CTRL_LIBERTY) \
 	  --ports-from spice/becat_ctrl_cosim.spice
 
-build/ctrl/rtl.vvp: tests/ctrl/becat_ctrl_tb.sv $(CTRL_RTL)
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+# the bench checks the bank against the scaling formula with the RTL's own
+# N, which the netlist no longer names; the rtl view checks the two agree
+CTRL_NOMINAL_HALF_CODES = $(shell sed -n 's/^ *localparam int NOMINAL_HALF_CODES = \([0-9][0-9]*\);.*/\1/p' $(CTRL_RTL))
 
-build/ctrl/netlist.vvp: tests/ctrl/becat_ctrl_tb.sv build/synth/becat_ctrl.v
+build/ctrl/rtl.vvp: tests/ctrl/becat_ctrl_tb.sv $(CTRL_RTL)
+	@test -n "$(CTRL_NOMINAL_HALF_CODES)" || { echo "no NOMINAL_HALF_CODES in $(CTRL_RTL)"; exit 1; }
 	@mkdir -p $(@D)
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ $^ $(CTRL_CELL_MODELS)
+	iverilog -g2012 -DNOMINAL_HALF_CODES=$(CTRL_NOMINAL_HALF_CODES) -o $@ $^
+
+build/ctrl/netlist.vvp: tests/ctrl/becat_ctrl_tb.sv build/synth/becat_ctrl.v $(CTRL_RTL)
+	@test -n "$(CTRL_NOMINAL_HALF_CODES)" || { echo "no NOMINAL_HALF_CODES in $(CTRL_RTL)"; exit 1; }
+	@mkdir -p $(@D)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -DNOMINAL_HALF_CODES=$(CTRL_NOMINAL_HALF_CODES) \
+	  -o $@ tests/ctrl/becat_ctrl_tb.sv build/synth/becat_ctrl.v $(CTRL_CELL_MODELS)
 
 # the pass line is required as well as the exit status, so a bench that
 # stops early cannot pass

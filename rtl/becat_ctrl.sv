@@ -35,6 +35,8 @@ module becat_ctrl (
     logic        recal_seen;
     logic [4:0]  setting_meta;
     logic [4:0]  setting_seen;
+    logic        setting_steady;
+    logic [4:0]  setting_next;
 
     logic [3:0]  step;
     logic        active;
@@ -85,6 +87,20 @@ module becat_ctrl (
             setting_seen <= setting_meta;
         end
 
+    // setting taken only once both stages agree
+    // Each bit has its own synchroniser, so a change that meets a clock edge
+    // can be caught bit by bit across two edges, and setting_seen then passes
+    // a value that setting never had (15 to 16 through 31 or 0) for one
+    // cycle. After ready a setting is applied only when the first stage
+    // agrees with the second, which delays such a change by one edge (still
+    // within 0.4 us) and never applies the passing value; a clean change is
+    // applied on the same edge as without the check. The first stage reaches
+    // only this comparison, which leaves it most of a 100 ns cycle to
+    // resolve. The load at wake-up takes setting_seen as it is, since no
+    // setting is in use before it.
+    assign setting_steady = setting_meta == setting_seen;
+    assign setting_next   = (!ready || setting_steady) ? setting_seen : setting_applied;
+
     // sequence conditions
     // A calibration takes a start edge and nine more: wake at steps 1 to 3,
     // search at 4 to 9, and the load or update on the edge at step 9. After
@@ -94,7 +110,7 @@ module becat_ctrl (
     assign finishing      = active && step == 4'd9;
     assign abort          = active && ready && !recal_seen;
     assign update         = finishing && !abort;
-    assign setting_change = ready && setting_seen != setting_applied;
+    assign setting_change = ready && setting_steady && setting_seen != setting_applied;
     assign final_code     = {search[5:1], decision};
 
     // core clock gate
@@ -146,7 +162,7 @@ module becat_ctrl (
         .NOMINAL_HALF_CODES(NOMINAL_HALF_CODES)
     ) scaler (
         .code   (update ? final_code : calibrated),
-        .setting(setting_seen),
+        .setting(setting_next),
         .scaled (scaled_code)
     );
 
@@ -174,11 +190,11 @@ module becat_ctrl (
                 calibrated  <= final_code;
                 range_error <= final_code == 6'd0 || final_code == 6'd63;
             end
-            setting_applied <= setting_seen;
+            setting_applied <= setting_next;
             bank            <= scaled_code;
             // 31 lights all 30 legs as 30 does
             for (int index = 0; index < 30; index++)
-                leg[index] <= 5'(index) < setting_seen;
+                leg[index] <= 5'(index) < setting_next;
         end
 
     // analog enables
@@ -251,8 +267,8 @@ module becat_clock_input (
 `ifdef SYNTHESIS
     sky130_fd_sc_hd__a21o_1 hold (.A1(stop_held), .A2(clock), .B1(stop), .X(stop_held));
     // clk reaches only the b input: with stop high its pull-down stack is
-    // open and the output stays low
-    sky130_fd_sc_hd__and2b_1 gate (.A_N(stop_held), .B(clock), .X(gated_clock));
+    // open and the output stays low; drive 4, as the clock gates below
+    sky130_fd_sc_hd__and2b_4 gate (.A_N(stop_held), .B(clock), .X(gated_clock));
 `else
     assign stop_held = stop | (stop_held & clock);
     assign gated_clock = clock & ~stop_held;
@@ -265,7 +281,12 @@ module becat_clock_gate (
     output logic gated_clock
 );
 `ifdef SYNTHESIS
-    sky130_fd_sc_hd__dlclkp_1 gate (.CLK(clock), .GATE(enable), .GCLK(gated_clock));
+    // drive 4 for the netlist before the clock tree
+    // In the kit-cell netlist each gate drives its 20 to 50 flip-flops
+    // directly. At drive 1 that edge took 1 ns, and in transistors the step
+    // counter raced through on it (7 to 1 at tt, a background calibration
+    // of 16 cycles). The stock flow builds a tree behind the gate anyway.
+    sky130_fd_sc_hd__dlclkp_4 gate (.CLK(clock), .GATE(enable), .GCLK(gated_clock));
 `else
     logic enable_latched;
 

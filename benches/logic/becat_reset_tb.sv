@@ -10,6 +10,9 @@ module becat_reset_tb;
     // flip-flops sense their clear on pd's rising edge, and an initial value
     // given with the declaration makes no edge
     logic       pd;
+    // recal too is unknown until its driver comes up; the reset must keep it
+    // out of every register until pd falls
+    logic       recal;
     logic [4:0] setting = 5'd15;
 
     int unknown_bits = 0;
@@ -32,6 +35,7 @@ module becat_reset_tb;
     becat_model dut (
         .clk         (clk),
         .pd          (pd),
+        .recal       (recal),
         .setting     (setting),
         .vdd         (vdd),
         .external_ohm(external_ohm),
@@ -62,6 +66,7 @@ module becat_reset_tb;
     becat_ctrl dut (
         .clk         (clk),
         .pd          (pd),
+        .recal       (recal),
         .setting     (setting),
         .decision    (decision),
         .ready       (ready),
@@ -112,7 +117,7 @@ module becat_reset_tb;
     endtask
 
     initial begin
-        // pd high from the start, clk never toggled
+        // pd high from the start, clk never toggled, recal left unknown
         #1 pd = 1'b1;
         #(3 * PERIOD);
         count_unknown("with clk stopped low from the start");
@@ -128,17 +133,23 @@ module becat_reset_tb;
         count_unknown("with clk stopped high");
         clock_running = 1'b1;
 
-        // a calibration, then pd again with clk running and with it stopped
+        // a calibration with recal high, so that a background calibration
+        // follows at once, then pd in it with clk running, and pd again with
+        // clk stopped and recal unknown
+        recal = 1'b1;
         @(negedge clk);
         #(PERIOD / 4);
         pd = 1'b0;
-        repeat (14) @(posedge clk);
+        repeat (16) @(posedge clk);
         #(PERIOD / 4);
         if (ready !== 1'b1)
-            $fatal(1, "reset test %s: no ready 14 cycles after pd fell", VIEW);
+            $fatal(1, "reset test %s: no ready 16 cycles after pd fell", VIEW);
+        if (dut.reference_on !== 1'b1)
+            $fatal(1, "reset test %s: no background calibration with recal high", VIEW);
         pd = 1'b1;
         #(3 * PERIOD);
-        count_unknown("after a calibration, clk running");
+        count_unknown("after pd in a background calibration, clk running");
+        recal = 1'bx;
         @(negedge clk);
         clock_running = 1'b0;
         pd = 1'b0;

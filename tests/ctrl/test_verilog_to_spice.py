@@ -112,7 +112,8 @@ class MacroPorts(unittest.TestCase):
         ports = verilog_to_spice.subckt_ports(self.cosim, "becat_ctrl")
         nodes = instance_nodes(self.macro, "xctrl")
         self.assertEqual(len(nodes), len(ports))
-        for name in ("vdd", "vss", "clk", "pd", "ready", "code0", "range_error", "decision", "compare"):
+        for name in ("vdd", "vss", "clk", "pd", "recal", "setting4", "setting0", "ready", "code0", "range_error",
+                     "decision", "compare"):
             self.assertEqual(nodes[ports.index(name)], name)
 
     def test_missing_subcircuit_fails(self):

@@ -21,6 +21,16 @@ class LogicBenchLog(unittest.TestCase):
     def test_known_log(self):
         self.assertEqual(logic_bench.logic_failures(case("logic_bench.log")), (2, 33, 9494))
 
+    def test_background_fault_log(self):
+        # the bench with the background period counted to 1023
+        # (tests/faults/background_period_1023.patch): every failure is in
+        # the case that times start to start
+        text = case("logic_bench_period.log")
+        self.assertEqual(logic_bench.logic_failures(text), (92, 95, 38761))
+        failing = {line.split(" in ", 1)[1].split(":", 1)[0] for line in text.splitlines()
+                   if line.startswith("failure at ")}
+        self.assertEqual(failing, {"background period and tracking, recal held high"})
+
     def test_garbled_log_fails(self):
         with self.assertRaises(logic_bench.BenchError):
             logic_bench.logic_failures(case("logic_bench_garbled.log"))
