@@ -13,12 +13,15 @@ cboard zq 0 5p
 vpad pad 0 0.9
 
 * 10 MHz clock keeps running, pd held high, setting 15
+* recal low in the first run and high in the second: pd must win
+.param recal_level=0
 vclock clock_source 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
 rclock clock_source clk 50
 vpd pd_source 0 {vdd}
 rpd pd_source pd 50
 vhigh high 0 {vdd}
-rrecal 0 recal 1k
+vrecal recal_source 0 {recal_level*vdd}
+rrecal recal_source recal 1k
 rsetting4 0 setting4 1k
 rsetting3 high setting3 1k
 rsetting2 high setting2 1k
@@ -45,10 +48,14 @@ xload_range_error range_error 0 0 chip chip range_error_load sky130_fd_sc_hd__bu
 
 .control
 set num_threads=1
-save i(vsupply) i(vpad) v(clk) v(ready)
-tran 1n 2u 0 5n
+save i(vsupply) i(vpad) v(clk) v(ready) v(recal)
 set wr_singlescale
 set wr_vecnames
-wrdata powerdown.txt i(vsupply) i(vpad) v(clk) v(ready)
+tran 1n 2u 0 5n
+wrdata powerdown_recal_low.txt i(vsupply) i(vpad) v(clk) v(ready) v(recal)
+alterparam recal_level=1
+reset
+tran 1n 2u 0 5n
+wrdata powerdown_recal_high.txt i(vsupply) i(vpad) v(clk) v(ready) v(recal)
 .endc
 .end

@@ -1,4 +1,7 @@
+import math
 import os
+import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -220,9 +223,259 @@ class Powerdown(unittest.TestCase):
         self.assertAlmostEqual(measure.mean_current(table, 1e-6, 2e-6), 1.5e-6, delta=1e-9)
 
 
+def case(name):
+    return measure.read_table(os.path.join(CASES, name))
+
+
+def rows_at(table, start, stop):
+    return [index for index, t in enumerate(table["time"]) if start <= t <= stop]
+
+
+def trimmed(table, stop):
+    keep = rows_at(table, 0.0, stop)
+    return {name: [values[index] for index in keep] for name, values in table.items()}
+
+
+def measure_command(bench, folder, *extra):
+    command = [sys.executable, os.path.join(ROOT, "benches", "measure.py"), bench, "--folder", folder, *extra]
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    return subprocess.run(command, capture_output=True, text=True, env=environment)
+
+
+# settings_worst_7 and settings_worst_22: setting n from 1425 + 500 n ns, each
+# change 25 ns before a clock edge; legs, bank and pad current follow 225 ns
+# later. Every setting reads (65 - n)(1 + 0.002 sin n) ohm but for 7 and 22:
+# +4% and -3% in the first, +3% and -4% in the second.
+class Settings(unittest.TestCase):
+    def test_known_answer_in_both_orders(self):
+        for name, worst, setting in (("settings_worst_7.txt", 4.0, 7), ("settings_worst_22.txt", 4.0, 22)):
+            with self.subTest(name=name):
+                figures = measure.settings(case(name), 1.8)
+                self.assertAlmostEqual(figures["worst_error_pct"], worst, delta=0.01)
+                self.assertEqual(figures["worst_setting"], setting)
+                self.assertEqual(figures["code"], 27)
+
+    def test_every_setting_read_after_its_legs(self):
+        rows = measure.settings(case("settings_worst_7.txt"), 1.8)["rows"]
+        self.assertEqual([row[0] for row in rows], list(range(31)))
+        for setting, ohm, error, bank in rows:
+            expected = {7: 0.04, 22: -0.03}.get(setting, 0.002 * math.sin(setting))
+            self.assertAlmostEqual(ohm, (65 - setting) * (1 + expected), delta=1e-3)
+            self.assertAlmostEqual(error, 100 * expected, delta=1e-3)
+            self.assertEqual(bank, min(63, max(0, math.floor(27.5 - 0.5 * 50 / (65 - setting) + 0.5))))
+
+    def test_legs_behind_the_setting_fail(self):
+        table = case("settings_worst_7.txt")
+        for index in rows_at(table, 1425e-9 + 12 * 500e-9, 1425e-9 + 13 * 500e-9):
+            table["v(xdut.leg_in11)"][index] = 0.0
+        with self.assertRaises(measure.MeasureError):
+            measure.settings(table, 1.8)
+
+    def test_record_cut_short_fails(self):
+        table = case("settings_worst_7.txt")
+        last = 1425e-9 + 30 * 500e-9
+        for stop in (last + 100e-9, last - 1e-9):
+            with self.subTest(stop=stop):
+                with self.assertRaises(measure.MeasureError):
+                    measure.settings(trimmed(table, stop), 1.8)
+
+    def test_code_change_fails(self):
+        table = case("settings_worst_7.txt")
+        for index in rows_at(table, 1425e-9 + 20 * 500e-9, 1.0):
+            table["v(code5)"][index] = 1.8
+        with self.assertRaises(measure.MeasureError):
+            measure.settings(table, 1.8)
+
+    def test_missing_column_fails(self):
+        for name in ("v(xdut.leg_in3)", "v(xdut.bank_in2)", "v(setting4)", "i(vpad)"):
+            with self.subTest(name=name):
+                table = case("settings_worst_7.txt")
+                del table[name]
+                with self.assertRaises(measure.MeasureError):
+                    measure.settings(table, 1.8)
+
+    def test_command_prints_every_setting(self):
+        with tempfile.TemporaryDirectory() as folder:
+            shutil.copy(os.path.join(CASES, "settings_worst_22.txt"), os.path.join(folder, "settings.txt"))
+            done = measure_command("settings", folder, "--vdd", "1.8")
+            self.assertEqual(done.returncode, 0, done.stderr)
+            self.assertIn("worst_error_pct = 4\n", done.stdout)
+            self.assertIn("worst_setting = 22\n", done.stdout)
+            self.assertIn("setting 22 ohm 41.2800 error -4.000% bank 27\n", done.stdout)
+            self.assertEqual(len(re.findall(r"^setting \d+ ohm ", done.stdout, re.MULTILINE)), 31)
+            self.assertNotEqual(measure_command("settings", folder).returncode, 0)
+            shutil.copy(os.path.join(CASES, "settings_garbled.txt"), os.path.join(folder, "settings.txt"))
+            done = measure_command("settings", folder, "--vdd", "1.8")
+            self.assertNotEqual(done.returncode, 0)
+            self.assertNotIn("worst_error_pct", done.stdout)
+
+
+# background_sequence: ready at 1350 ns; recal high from 1400 to 3500 ns,
+# 3800 to 5400 ns and from 5700 ns; calibrations start at 1650, 4050 and
+# 5950 ns and update nine cycles later, at 400, 432 and 385 ohm. V/I is 50
+# ohm after wake-up, with a 51 ohm blip 5 ns before the falling clk edge at
+# 2100.5 ns; 50.5 ohm after update 1, 55.08 after update 2 (2% above 54),
+# and after update 3 a spike from 55.08 up to 70 ohm (1 to 1.5 ns after the
+# edge), held to 2.5 ns, down to 48 ohm at 3 ns, in steps of 0.1 ns. The
+# supply draws 2.43 mA while the replica is on and 2 uA otherwise, and 1 pC
+# more after each update (10 uA falling to nothing from 102 to 302 ns after
+# it). The average takes the 15 cycles from calibration 1's start to the
+# last three idle cycles before recal falls, and 1009 idle cycles.
+# background_crossing: wake-up at 432 ohm (54 ohm), one calibration at 385
+# ohm to 48.1 ohm through the same spike, recal high to the end at 3500 ns.
+UPDATE = 6850.5e-9
+AVERAGE_UA = (9 * 2430 + 6 * 2 + 10 + 1009 * 2) / 1024
+
+
+def pad_resistance(table, start, stop, shape):
+    for index in rows_at(table, start, stop):
+        table["i(vpad)"][index] = -0.9 / shape(table["time"][index])
+
+
+class Background(unittest.TestCase):
+    def test_known_answer(self):
+        figures = measure.background(case("background_sequence.txt"), 1.8)
+        self.assertAlmostEqual(figures["r50_ohm"], 50.5, delta=1e-3)
+        self.assertAlmostEqual(figures["tracking_error_pct"], 2.0, delta=1e-3)
+        self.assertAlmostEqual(figures["hold_pct"], 2.0, delta=1e-3)
+        self.assertAlmostEqual(figures["glitch_ns"], 1.8532, delta=1e-3)
+        self.assertAlmostEqual(figures["calibration_current_ma"], 2.1872, delta=1e-4)
+        self.assertAlmostEqual(figures["idle_current_ua"], 2.0, delta=1e-3)
+        self.assertAlmostEqual(figures["current_ua"], AVERAGE_UA, delta=1e-3)
+        self.assertIn("update 2 at 432 ohm: code 27 to 18, bank 27 to 18, V/I 55.08 ohm", figures["lines"])
+        self.assertIn("update 3 at 385 ohm: code 18 to 32, bank 18 to 32, V/I 48 ohm", figures["lines"])
+
+    def test_hold_worst_in_both_orders(self):
+        table = case("background_sequence.txt")
+        pad_resistance(table, 2095.5e-9, 2095.5e-9, lambda t: 50.25)
+        self.assertAlmostEqual(measure.background(table, 1.8)["hold_pct"], 1.0, delta=1e-3)
+
+    def test_glitch_of_a_clean_step_and_of_a_dip(self):
+        def step(t):
+            share = min(1.0, max(0.0, (t - UPDATE - 1e-9) / 2e-9))
+            return 55.08 + (48.0 - 55.08) * share
+
+        def dip(t):
+            corners = [(1.0, 55.08), (1.5, 30.0), (2.5, 30.0), (3.0, 48.0)]
+            for (t0, r0), (t1, r1) in zip(corners, corners[1:]):
+                if t0 <= (t - UPDATE) * 1e9 <= t1:
+                    return r0 + (r1 - r0) * ((t - UPDATE) * 1e9 - t0) / (t1 - t0)
+            return 55.08
+
+        for shape, width in ((step, 0.54407), (dip, 1.87839)):
+            with self.subTest(shape=shape.__name__):
+                table = case("background_sequence.txt")
+                pad_resistance(table, UPDATE, UPDATE + 3e-9, shape)
+                self.assertAlmostEqual(measure.background(table, 1.8)["glitch_ns"], width, delta=1e-3)
+
+    def test_coarse_steps_at_the_update_fail(self):
+        table = case("background_sequence.txt")
+        keep = [index for index, t in enumerate(table["time"])
+                if not UPDATE < t < UPDATE + 10e-9 or index % 5 == 0]
+        table = {name: [values[index] for index in keep] for name, values in table.items()}
+        with self.assertRaises(measure.MeasureError):
+            measure.background(table, 1.8)
+
+    def test_aborted_calibration_fails(self):
+        table = case("background_sequence.txt")
+        for index in rows_at(table, 4050e-9 + 400e-9, 4950e-9 + 1.2e-9):
+            table["v(xdut.replica_in)"][index] = 0.0
+        with self.assertRaises(measure.MeasureError):
+            measure.background(table, 1.8)
+
+    def test_missing_calibration_or_column_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.background(trimmed(case("background_sequence.txt"), 5500e-9), 1.8)
+        for name in ("v(external_resistor)", "v(xdut.replica_in)", "i(vsupply)", "v(recal)"):
+            with self.subTest(name=name):
+                table = case("background_sequence.txt")
+                del table[name]
+                with self.assertRaises(measure.MeasureError):
+                    measure.background(table, 1.8)
+
+    def test_too_few_idle_cycles_fail(self):
+        table = case("background_crossing.txt")
+        with self.assertRaises(measure.MeasureError):
+            measure.background(trimmed(table, 2800e-9), 1.8, crossing=True)
+
+    def test_crossing_alone(self):
+        figures = measure.background(case("background_crossing.txt"), 1.8, crossing=True)
+        self.assertAlmostEqual(figures["glitch_ns"], 1.8607, delta=1e-3)
+        self.assertAlmostEqual(figures["current_ua"], AVERAGE_UA, delta=1e-3)
+        self.assertNotIn("r50_ohm", figures)
+        self.assertIn("update 1 at 385 ohm: code 18 to 32, bank 18 to 32, V/I 48.1 ohm", figures["lines"])
+        with self.assertRaises(measure.MeasureError):
+            measure.background(case("background_crossing.txt"), 1.8)
+
+    def test_commands(self):
+        with tempfile.TemporaryDirectory() as folder:
+            shutil.copy(os.path.join(CASES, "background_sequence.txt"), os.path.join(folder, "background.txt"))
+            done = measure_command("background", folder, "--vdd", "1.8")
+            self.assertEqual(done.returncode, 0, done.stderr)
+            for line in ("r50_ohm = 50.5\n", "tracking_error_pct = 2\n", "hold_pct = 2\n", "glitch_ns = 1.85316\n"):
+                self.assertIn(line, done.stdout)
+            shutil.copy(os.path.join(CASES, "background_crossing.txt"), os.path.join(folder, "background.txt"))
+            done = measure_command("crossing", folder, "--vdd", "1.8")
+            self.assertEqual(done.returncode, 0, done.stderr)
+            self.assertIn("glitch_ns = 1.86072\n", done.stdout)
+            shutil.copy(os.path.join(CASES, "background_garbled.txt"), os.path.join(folder, "background.txt"))
+            done = measure_command("background", folder, "--vdd", "1.8")
+            self.assertNotEqual(done.returncode, 0)
+            self.assertNotIn("glitch_ns", done.stdout)
+
+
+# powerdown_recal_low and powerdown_recal_high: a 5 uA surge that fades over
+# the first microsecond, then 40 + 18 nA with recal low and 60 + 20 nA with
+# recal high
+class PowerdownRecal(unittest.TestCase):
+    def tables(self):
+        return {name: case(f"powerdown_{name}.txt") for name in ("recal_low", "recal_high")}
+
+    def test_known_answer_in_both_orders(self):
+        figures = measure.powerdown(self.tables(), 1.8)
+        self.assertAlmostEqual(figures["current_recal_low_ua"], 0.058, delta=1e-4)
+        self.assertAlmostEqual(figures["current_recal_high_ua"], 0.080, delta=1e-4)
+        self.assertAlmostEqual(figures["current_ua"], 0.080, delta=1e-4)
+        tables = self.tables()
+        for name in ("i(vsupply)", "i(vpad)"):
+            tables["recal_low"][name], tables["recal_high"][name] = tables["recal_high"][name], tables["recal_low"][name]
+        figures = measure.powerdown(tables, 1.8)
+        self.assertAlmostEqual(figures["current_recal_low_ua"], 0.080, delta=1e-4)
+        self.assertAlmostEqual(figures["current_ua"], 0.080, delta=1e-4)
+
+    def test_recal_on_the_wrong_side_fails(self):
+        tables = self.tables()
+        tables["recal_high"]["v(recal)"][-1] = 0.0
+        with self.assertRaises(measure.MeasureError):
+            measure.powerdown(tables, 1.8)
+        tables = self.tables()
+        del tables["recal_high"]
+        with self.assertRaises(measure.MeasureError):
+            measure.powerdown(tables, 1.8)
+
+    def test_short_record_fails(self):
+        tables = self.tables()
+        tables["recal_low"] = trimmed(tables["recal_low"], 0.8e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.powerdown(tables, 1.8)
+
+    def test_command_needs_both_records(self):
+        with tempfile.TemporaryDirectory() as folder:
+            shutil.copy(os.path.join(CASES, "powerdown_recal_low.txt"), folder)
+            self.assertNotEqual(measure_command("powerdown", folder, "--vdd", "1.8").returncode, 0)
+            shutil.copy(os.path.join(CASES, "powerdown_garbled.txt"), os.path.join(folder, "powerdown_recal_high.txt"))
+            self.assertNotEqual(measure_command("powerdown", folder, "--vdd", "1.8").returncode, 0)
+            shutil.copy(os.path.join(CASES, "powerdown_recal_high.txt"), folder)
+            done = measure_command("powerdown", folder, "--vdd", "1.8")
+            self.assertEqual(done.returncode, 0, done.stderr)
+            self.assertIn("current_ua = 0.08\n", done.stdout)
+            self.assertIn("current_recal_low_ua = 0.058\n", done.stdout)
+
+
 class Files(unittest.TestCase):
     def test_garbled_files_fail(self):
-        for name in ("garbled_number.txt", "short_row.txt", "no_header.txt"):
+        for name in ("garbled_number.txt", "short_row.txt", "no_header.txt", "settings_garbled.txt",
+                     "background_garbled.txt", "powerdown_garbled.txt"):
             with self.subTest(name=name):
                 with self.assertRaises(measure.MeasureError):
                     measure.read_table(os.path.join(CASES, name))
