@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import subprocess
 import sys
 
@@ -10,32 +11,92 @@ from model_parameters import ROOT, ModelError  # noqa: E402
 
 SETTINGS = 31
 SUPPLIES = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_cold": 1.98, "ff_hot": 1.98}
+CTRL = os.path.join(ROOT, "rtl", "becat_ctrl.sv")
+NOMINAL = re.compile(r"\s*localparam\s+int\s+NOMINAL_HALF_CODES\s*=\s*(\d+)\s*;\s*")
+
+
+def nominal_half_codes(path=CTRL):
+    """N in half codes, from becat_ctrl's 'localparam int NOMINAL_HALF_CODES = number;', its one source."""
+    if not os.path.isfile(path):
+        raise ModelError(f"no {path}")
+    found = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            text = line.split("//")[0]
+            if "NOMINAL_HALF_CODES" not in text or "localparam" not in text:
+                continue
+            match = NOMINAL.fullmatch(text)
+            if not match:
+                raise ModelError(f"{path} line {number}: '{line.strip()}' is not "
+                                 "'localparam int NOMINAL_HALF_CODES = number;'")
+            found.append(int(match.group(1)))
+    if not found:
+        raise ModelError(f"{path} has no localparam NOMINAL_HALF_CODES")
+    if len(found) > 1:
+        raise ModelError(f"{path} gives NOMINAL_HALF_CODES {len(found)} times")
+    if not 0 < found[0] < 126:
+        raise ModelError(f"{path}: NOMINAL_HALF_CODES {found[0]} is not a half code inside 0 to 63")
+    return found[0]
+
+
+def scaled_code(code, setting, half):
+    """code(n) = N + (c - N) 50 / (65 - n) with N = half / 2, rounded half up, held within 0 to 63.
+
+    Setting 31 is taken as 30. Whole numbers only:
+    floor(((half + 1)(65 - n) + (2c - half) 50) / (2 (65 - n))).
+    """
+    divisor = 65 - min(setting, 30)
+    value = ((half + 1) * divisor + (2 * code - half) * 50) // (2 * divisor)
+    return min(max(value, 0), 63)
+
+
+def check_scaled(code, codes, half, source):
+    """Each setting's bank code must be code(n) of the run's own code."""
+    for setting in sorted(codes):
+        expected = scaled_code(code, setting, half)
+        if codes[setting] != expected:
+            raise ModelError(f"{source}: setting {setting} runs the bank at {codes[setting]}, "
+                             f"not code(n) = {expected} of code {code}")
+
+
+def code_disagreements(model_codes, transistor_codes):
+    """Settings where the model's bank code differs from the transistors'."""
+    if sorted(model_codes) != sorted(transistor_codes):
+        raise ModelError("the model and the transistors do not cover the same settings")
+    return [setting for setting in sorted(model_codes) if model_codes[setting] != transistor_codes[setting]]
+
+
+def six_bit(word, source, what):
+    try:
+        value = float(word)
+    except ValueError:
+        raise ModelError(f"{source}: {what} '{word}' is not a number") from None
+    if value != int(value) or not 0 <= value <= 63:
+        raise ModelError(f"{source}: {what} {word} is not a 6-bit code")
+    return int(value)
 
 
 def parse_run(text, source, code_name):
-    """Reads a run's code and its 'setting N ohm R' lines.
+    """Reads a run's code and its 'setting N code K ohm R' lines.
 
-    Every setting 0 to 30 must be there once with a positive resistance.
-    Returns (code, {setting: ohm}).
+    Every setting 0 to 30 must be there once with its bank code K and a
+    positive resistance. Returns (code, {setting: K}, {setting: ohm}).
     """
     code = None
+    codes = {}
     ohms = {}
     for line in text.splitlines():
         words = line.split()
         if len(words) == 3 and words[0] == code_name and words[1] == "=":
-            try:
-                value = float(words[2])
-            except ValueError:
-                raise ModelError(f"{source}: '{line.strip()}' has no code") from None
-            if value != int(value) or not 0 <= value <= 63:
-                raise ModelError(f"{source}: code {words[2]} is not a 6-bit code")
             if code is not None:
                 raise ModelError(f"{source}: two codes")
-            code = int(value)
-        elif len(words) == 4 and words[0] == "setting" and words[2] == "ohm":
+            code = six_bit(words[2], source, "code")
+        elif words and words[0] == "setting":
+            if len(words) != 6 or words[2] != "code" or words[4] != "ohm":
+                raise ModelError(f"{source}: '{line.strip()}' is not 'setting N code K ohm R'")
             try:
                 setting = float(words[1])
-                ohm = float(words[3])
+                ohm = float(words[5])
             except ValueError:
                 raise ModelError(f"{source}: '{line.strip()}' is garbled") from None
             if setting != int(setting) or not 0 <= setting < SETTINGS:
@@ -43,14 +104,15 @@ def parse_run(text, source, code_name):
             if int(setting) in ohms:
                 raise ModelError(f"{source}: setting {int(setting)} twice")
             if not 0 < ohm < 1e6:
-                raise ModelError(f"{source}: setting {int(setting)} reads {words[3]} ohm")
+                raise ModelError(f"{source}: setting {int(setting)} reads {words[5]} ohm")
+            codes[int(setting)] = six_bit(words[3], source, f"setting {int(setting)} code")
             ohms[int(setting)] = ohm
     if code is None:
         raise ModelError(f"{source}: no {code_name}")
     missing = [setting for setting in range(SETTINGS) if setting not in ohms]
     if missing:
         raise ModelError(f"{source}: no resistance at settings {missing}")
-    return code, ohms
+    return code, codes, ohms
 
 
 def parse_sweep(text, source):
@@ -101,6 +163,17 @@ def write_csv(path, key, model, transistors):
             handle.write(f"{point},{model[point]:.6f},{transistors[point]:.6f}\n")
 
 
+def write_settings_csv(path, model_codes, transistor_codes, model, transistors):
+    """Every setting with each side's bank code, code(n), and its resistance."""
+    if not sorted(model) == sorted(transistors) == sorted(model_codes) == sorted(transistor_codes):
+        raise ModelError(f"{os.path.basename(path)}: the model and the transistors do not cover the same settings")
+    with open(path, "w") as handle:
+        handle.write("setting,model_code,transistor_code,model_ohm,transistor_ohm\n")
+        for setting in sorted(model):
+            handle.write(f"{setting},{model_codes[setting]},{transistor_codes[setting]},"
+                         f"{model[setting]:.6f},{transistors[setting]:.6f}\n")
+
+
 def setting_errors(ohms):
     """Each setting's error against its target, 65 - n ohm, in percent."""
     return {setting: 100 * (ohm / (65 - setting) - 1) for setting, ohm in ohms.items()}
@@ -148,6 +221,9 @@ def main(arguments):
     parser.add_argument("--corner", default="tt", help="corner outside signoff")
     options = parser.parse_args(arguments)
     try:
+        # N first: a garbled source stops the run at once
+        half = nominal_half_codes()
+        print(f"nominal code from rtl/becat_ctrl.sv: NOMINAL_HALF_CODES {half}, N {half / 2:g}")
         header = os.environ.get("SIGNOFF_HEADER")
         netlist = os.environ.get("SIGNOFF_NETLIST")
         folder = os.environ.get("SIGNOFF_DIR")
@@ -170,36 +246,56 @@ def main(arguments):
 
         image = compile_model(folder)
         model_log = run_model(image, parameter_file, supply, "model_driver")
-        model_code, model_ohms = parse_run(model_log, "model", "code")
+        model_code, model_codes, model_ohms = parse_run(model_log, "model", "code")
+        check_scaled(model_code, model_codes, half, "model")
         model_sweep = parse_sweep(model_log, "model")
-        silicon_code, silicon_ohms = parse_run(run_model(image, silicon_file, supply, "silicon"), "silicon", "code")
+        silicon_log = run_model(image, silicon_file, supply, "silicon")
+        silicon_code, silicon_codes, silicon_ohms = parse_run(silicon_log, "silicon", "code")
+        check_scaled(silicon_code, silicon_codes, half, "silicon")
         silicon_errors = setting_errors(silicon_ohms)
 
-        log = model_parameters.run_deck(folder, "model_array", header, netlist)
+        log = model_parameters.run_deck(folder, "model_array", header, netlist, {"NOMINAL_HALF_CODES": half})
         if "failed operating points" in log:
             raise ModelError(f"the array run has failed operating points, see {folder}/model_array.log")
-        transistor_code, transistor_ohms = parse_run(log, "array", "transistor_code")
+        transistor_code, transistor_codes, transistor_ohms = parse_run(log, "array", "transistor_code")
+        check_scaled(transistor_code, transistor_codes, half, "array")
         transistor_sweep = parse_sweep(log, "array")
 
         error, worst = compare(model_ohms, transistor_ohms)
-        write_csv(os.path.join(folder, "model_settings.csv"), "setting", model_ohms, transistor_ohms)
+        disagreements = code_disagreements(model_codes, transistor_codes)
+        write_settings_csv(os.path.join(folder, "model_settings.csv"), model_codes, transistor_codes,
+                           model_ohms, transistor_ohms)
         write_csv(os.path.join(folder, "model_sweep.csv"), "pad_v", model_sweep, transistor_sweep)
         with open(os.path.join(folder, "model_silicon.csv"), "w") as handle:
-            handle.write("setting,silicon_ohm,error_pct\n")
+            handle.write("setting,code,silicon_ohm,error_pct\n")
             for setting in range(SETTINGS):
-                handle.write(f"{setting},{silicon_ohms[setting]:.6f},{silicon_errors[setting]:.4f}\n")
+                handle.write(f"{setting},{silicon_codes[setting]},{silicon_ohms[setting]:.6f},"
+                             f"{silicon_errors[setting]:.4f}\n")
     except (ModelError, OSError, KeyError, ValueError) as error:
         print(f"model: {error}")
         return 1
     for setting in range(SETTINGS):
-        print(f"setting {setting}: model {model_ohms[setting]:.4f} ohm, transistors {transistor_ohms[setting]:.4f} ohm")
+        if model_codes[setting] == transistor_codes[setting]:
+            used = f"code(n) {model_codes[setting]}"
+        else:
+            used = f"code(n) {model_codes[setting]} model, {transistor_codes[setting]} transistors"
+        print(f"setting {setting}: {used}, model {model_ohms[setting]:.4f} ohm, "
+              f"transistors {transistor_ohms[setting]:.4f} ohm")
+    if model_code == transistor_code and not disagreements:
+        print(f"the model and the transistors agree on code {model_code} and on code(n) at all {SETTINGS} settings")
+    else:
+        print(f"the model and the transistors disagree: code {model_code} against {transistor_code}, "
+              f"code(n) at settings {disagreements}")
     print(f"error_ohm = {error:.4f}")
     print(f"model_code = {model_code}")
     print(f"transistor_code = {transistor_code}")
+    print(f"nominal_code = {half / 2:g}")
+    print(f"code_disagreements = {len(disagreements)}")
     print(f"worst_setting = {worst}")
     silicon_error, silicon_worst = worst_error(silicon_errors)
     for setting in range(SETTINGS):
-        print(f"silicon estimate setting {setting}: {silicon_ohms[setting]:.4f} ohm, {silicon_errors[setting]:+.3f}%")
+        print(f"silicon estimate setting {setting}: code(n) {silicon_codes[setting]}, "
+              f"{silicon_ohms[setting]:.4f} ohm, {silicon_errors[setting]:+.3f}%")
     print(f"silicon_code = {silicon_code}")
     print(f"silicon_worst_error_pct = {silicon_error:.4f}")
     print(f"silicon_worst_setting = {silicon_worst}")

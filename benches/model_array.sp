@@ -1,4 +1,4 @@
-Becat model bench: the extracted array's own code, then every setting at that code
+Becat model bench: the extracted array's own code, then every setting at code(n) of that code
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/build/layout/becat_array_wiring.spice
@@ -65,10 +65,12 @@ xarray pad_array zq_array base leg29 leg28 leg27 leg26 leg25 leg24 leg23 leg22 l
 
 * measurements: the search as benches/array.sp makes it, an ideal decision
 * at vdd/2 (zq above, replica too resistive, keeps the bit); then the pad
-* at each setting 0 to 30
+* at each setting 0 to 30 with the main bank at code(n) of that code
 .control
 set num_threads=1
 set numdgt=10
+* N in half codes, from becat_ctrl's NOMINAL_HALF_CODES through model.py
+let half = $NOMINAL_HALF_CODES
 save v(vdd) v(zq) v(pad) i(vpad)
 op
 let supply = v(vdd)
@@ -98,16 +100,28 @@ foreach bit 5 4 3 2 1 0
 end
 echo "transistor_code = $&code"
 
-* the code to the main bank, replica and its bank off, base on
+* replica and its bank off, base on
 alter vreplica dc = 0
 foreach bit 5 4 3 2 1 0
   alter vtrial$bit dc = 0
-  let state = floor(code / 2^$bit) - 2 * floor(code / 2^($bit + 1))
-  alter vbank$bit dc = state * supply
 end
 alter vbase dc = supply
+* code(n) = N + (c - N) 50 / (65 - n), rounded half up, held within 0 to
+* 63, in whole numbers as becat_ctrl's scaler
 let setting = 0
 while setting <= 30
+  let divisor = 65 - setting
+  let scaled = floor(((half + 1) * divisor + (2 * code - half) * 50) / (2 * divisor))
+  if scaled lt 0
+    let scaled = 0
+  end
+  if scaled gt 63
+    let scaled = 63
+  end
+  foreach bit 5 4 3 2 1 0
+    let state = floor(scaled / 2^$bit) - 2 * floor(scaled / 2^($bit + 1))
+    alter vbank$bit dc = state * supply
+  end
   foreach leg 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29
     let state = $leg lt setting
     alter vleg$leg dc = state * supply
@@ -125,12 +139,17 @@ while setting <= 30
     echo "setting $&setting: the network draws no current"
   else
     let ohm = pad_level / pad_current
-    echo "setting $&setting ohm $&ohm"
+    echo "setting $&setting code $&scaled ohm $&ohm"
   end
   let setting = setting + 1
 end
 
-* pad voltage sweep at the 50 ohm setting, for the datasheet
+* pad voltage sweep at the 50 ohm setting, for the datasheet; code(15) is
+* the code itself
+foreach bit 5 4 3 2 1 0
+  let state = floor(code / 2^$bit) - 2 * floor(code / 2^($bit + 1))
+  alter vbank$bit dc = state * supply
+end
 foreach leg 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29
   let state = $leg lt 15
   alter vleg$leg dc = state * supply

@@ -7,6 +7,7 @@ module becat_model_driver;
 
     logic       clk = 1'b0;
     logic       pd = 1'b0;
+    logic       recal = 1'b0;
     logic [4:0] setting = 5'd15;
     real        vdd = 1.8;
     real        external_ohm = 400.0;
@@ -21,6 +22,25 @@ module becat_model_driver;
 
     always #(PERIOD / 2) clk = ~clk;
 
+    // a setting, changed just after a rising edge, reaches the legs and
+    // bank on the third; it is read after the fourth and must read the same
+    // after the fifth
+    task automatic hold_setting(input int index);
+        real  settled_ohm;
+        logic [5:0] settled_bank;
+        setting = 5'(index);
+        repeat (4) @(posedge clk);
+        #10;
+        settled_ohm = pad_ohm;
+        settled_bank = model.bank;
+        @(posedge clk);
+        #10;
+        if (pad_ohm != settled_ohm || model.bank !== settled_bank)
+            $fatal(1, "model_driver: setting %0d moved after the fourth rising edge", index);
+        if (ready !== 1'b1)
+            $fatal(1, "model_driver: ready is %b at setting %0d", ready, index);
+    endtask
+
     initial begin
         if (!$value$plusargs("vdd=%f", vdd))
             $fatal(1, "model_driver: no +vdd=VOLTS");
@@ -34,12 +54,12 @@ module becat_model_driver;
         $display("code = %0d", code);
         $display("range_error = %0d", range_error);
         $display("replica_ohm = %.6f", model.replica_ohm(code));
+        #10;
         for (int index = 0; index <= 30; index++) begin
-            setting = 5'(index);
-            #10;
-            $display("setting %0d ohm %.6f", index, pad_ohm);
+            hold_setting(index);
+            $display("setting %0d code %0d ohm %.6f", index, model.bank, pad_ohm);
         end
-        setting = 5'd15;
+        hold_setting(15);
         foreach (sweep[index]) begin
             pad_voltage = sweep[index];
             #10;

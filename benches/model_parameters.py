@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -304,11 +305,27 @@ def corner_header(folder, corner):
     return header, netlist
 
 
-def run_deck(folder, name, header, netlist):
-    """Writes benches/NAME.sp into folder with its includes, runs ngspice."""
-    with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
-        text = handle.read()
+def fill_deck(text, header, netlist, values=None):
+    """A deck's text with its includes and each $NAME of values put in.
+
+    Every name given must be in the deck, and no $NAME in capitals may be
+    left over; ngspice's own $names are in lower case.
+    """
     text = text.replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_NETLIST", netlist).replace("$ROOT", ROOT)
+    for name, value in (values or {}).items():
+        if f"${name}" not in text:
+            raise ModelError(f"the deck has no ${name}")
+        text = text.replace(f"${name}", str(value))
+    left = re.search(r"\$[A-Z][A-Z0-9_]*", text)
+    if left:
+        raise ModelError(f"the deck's {left.group(0)} is given no value")
+    return text
+
+
+def run_deck(folder, name, header, netlist, values=None):
+    """Writes benches/NAME.sp into folder with its includes and values, runs ngspice."""
+    with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
+        text = fill_deck(handle.read(), header, netlist, values)
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(text)

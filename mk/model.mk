@@ -1,4 +1,5 @@
-# the model against the extracted array at one corner: make model [MODEL_CORNER=tt]
+# the model against the extracted array at one corner, every setting at code(n)
+# of the calibrated code: make model [MODEL_CORNER=tt]
 MODEL_CORNER ?= tt
 
 model: build/xschem/becat_leg.spice build/xschem/becat_comparator.spice build/xschem/becat_reference.spice \

@@ -46,13 +46,83 @@ class Pairs(unittest.TestCase):
             plot_datasheet.read_pairs(os.path.join(CASES, "no_such.csv"), "setting")
 
 
+class Settings(unittest.TestCase):
+
+    def read(self, name):
+        return plot_datasheet.read_settings(os.path.join(CASES, name))
+
+    def test_known_answer(self):
+        table = self.read("datasheet_settings.csv")
+        self.assertEqual(sorted(table), [0, 15, 30])
+        self.assertEqual(table[0], (10, 10, 65.1, 64.9))
+        self.assertEqual(table[30], (0, 1, 35.05, 35.0))
+
+    def test_garbled(self):
+        with self.assertRaises(PlotError):
+            self.read("datasheet_settings_garbled.csv")
+
+    def test_no_code_column(self):
+        with self.assertRaises(PlotError):
+            self.read("datasheet_settings_no_code.csv")
+
+    def test_code_out_of_range(self):
+        with self.assertRaises(PlotError):
+            self.read("datasheet_settings_code_out_of_range.csv")
+
+    def test_missing(self):
+        with self.assertRaises(PlotError):
+            self.read("no_such.csv")
+
+
+class SettingsTable(unittest.TestCase):
+
+    def tables(self):
+        table = plot_datasheet.read_settings(os.path.join(CASES, "datasheet_settings.csv"))
+        return {corner: dict(table) for corner in plot_datasheet.CORNERS}
+
+    def rows(self, tables):
+        text = plot_datasheet.settings_table(tables)
+        return {int(line.split(",")[0]): [cell.strip() for cell in line.split(",")]
+                for line in text.splitlines() if line.startswith("   ") and line.strip()[0].isdigit()}
+
+    def test_known_answer(self):
+        rows = self.rows(self.tables())
+        self.assertEqual(sorted(rows), [0, 15, 30])
+        # setting, then code(n), model and transistors at each corner, then the largest difference
+        self.assertEqual(len(rows[0]), 2 + 3 * len(plot_datasheet.CORNERS))
+        self.assertEqual(rows[0][1:4], ["10", "65.10", "64.90"])
+        self.assertEqual(rows[15][1:4], ["5", "50.00", "50.20"])
+        # the model's code differs from the transistors': both are given
+        self.assertEqual(rows[30][1:4], ["0 / 1", "35.05", "35.00"])
+        self.assertEqual(rows[0][-1], "0.20")
+
+    def test_largest_difference_in_both_orders(self):
+        for first, last in ((65.9, 65.4), (65.4, 65.9)):
+            tables = self.tables()
+            tables["tt"][0] = (10, 10, first, 65.0)
+            tables["ff_hot"][0] = (10, 10, last, 65.0)
+            self.assertEqual(self.rows(tables)[0][-1], "0.90")
+
+    def test_missing_corner_fails(self):
+        tables = self.tables()
+        del tables["ss_hot"]
+        with self.assertRaises(PlotError):
+            plot_datasheet.settings_table(tables)
+
+    def test_unequal_settings_fail(self):
+        tables = self.tables()
+        del tables["ff_cold"][15]
+        with self.assertRaises(PlotError):
+            plot_datasheet.settings_table(tables)
+
+
 def silicon_folder(folder, log, errors):
     with open(os.path.join(folder, "command.log"), "w") as handle:
         handle.write(log)
     with open(os.path.join(folder, "model_silicon.csv"), "w") as handle:
-        handle.write("setting,silicon_ohm,error_pct\n")
+        handle.write("setting,code,silicon_ohm,error_pct\n")
         for setting, error in errors.items():
-            handle.write(f"{setting},{(65 - setting) * (1 + error / 100):.6f},{error}\n")
+            handle.write(f"{setting},27,{(65 - setting) * (1 + error / 100):.6f},{error}\n")
     return folder
 
 

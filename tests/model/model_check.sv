@@ -5,7 +5,9 @@ module becat_model_check;
     localparam real PERIOD = 100.0;
 
     logic       clk = 1'b0;
+    logic       clock_on = 1'b1;
     logic       pd = 1'b0;
+    logic       recal = 1'b0;
     logic [4:0] setting = 5'd15;
     real        vdd = 1.8;
     real        external_ohm = 400.0;
@@ -18,7 +20,17 @@ module becat_model_check;
 
     becat_model model (.*);
 
-    always #(PERIOD / 2) clk = ~clk;
+    // stopped low while clock_on is low
+    always #(PERIOD / 2) clk = clock_on ? ~clk : 1'b0;
+
+    // changed just after a rising edge, read after the fourth
+    task automatic show_setting(input int index);
+        setting = 5'(index);
+        repeat (4) @(posedge clk);
+        #10;
+        $display("setting_%0d = %.6f", index, pad_ohm);
+        $display("bank_%0d = %0d", index, model.bank);
+    endtask
 
     initial begin
         if (!$value$plusargs("external_ohm=%f", external_ohm))
@@ -30,15 +42,22 @@ module becat_model_check;
         $display("replica_ohm_63 = %.6f", model.replica_ohm(6'd63));
         $display("code = %0d", code);
         $display("range_error = %0d", range_error);
-        setting = 5'd0;
-        #10 $display("setting_0 = %.6f", pad_ohm);
-        setting = 5'd15;
-        #10 $display("setting_15 = %.6f", pad_ohm);
-        setting = 5'd30;
-        #10 $display("setting_30 = %.6f", pad_ohm);
-        setting = 5'd31;
-        #10 $display("setting_31 = %.6f", pad_ohm);
-        $display("current_15_at_31 = %.9f", pad_current);
+        #10;
+        show_setting(0);
+        show_setting(15);
+        show_setting(30);
+        show_setting(31);
+        $display("current_at_31 = %.9f", pad_current);
+        // with clk stopped a change waits; with clk back the legs and bank
+        // follow on the third rising edge
+        clock_on = 1'b0;
+        #(2 * PERIOD) setting = 5'd15;
+        #(10 * PERIOD) $display("stopped_ohm = %.6f", pad_ohm);
+        clock_on = 1'b1;
+        repeat (2) @(posedge clk);
+        #10 $display("edge_2_ohm = %.6f", pad_ohm);
+        @(posedge clk);
+        #10 $display("edge_3_ohm = %.6f", pad_ohm);
         pd = 1'b1;
         #10 $display("powerdown_ohm = %g", pad_ohm);
         $finish;

@@ -1,10 +1,12 @@
 import importlib.util
+import math
 import os
 import re
 import subprocess
 import sys
 import tempfile
 import unittest
+from fractions import Fraction
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -197,11 +199,19 @@ class RunOutput(unittest.TestCase):
             return handle.read()
 
     def test_known_answer(self):
-        code, ohms = model.parse_run(self.read("model_array_log.txt"), "array", "transistor_code")
+        code, codes, ohms = model.parse_run(self.read("model_array_log.txt"), "array", "transistor_code")
         self.assertEqual(code, 27)
         self.assertEqual(len(ohms), 31)
         self.assertAlmostEqual(ohms[0], 65.0, delta=1e-9)
         self.assertAlmostEqual(ohms[30], 35.3, delta=1e-9)
+        self.assertEqual((codes[0], codes[15], codes[30]), (27, 27, 27))
+
+    def test_codes_known_answer(self):
+        # code 5 at N = 27.5, as ff_cold calibrates: code(n) runs 10 to 0
+        code, codes, _ = model.parse_run(self.read("model_array_log_scaled.txt"), "array", "transistor_code")
+        self.assertEqual(code, 5)
+        self.assertEqual((codes[0], codes[15], codes[29], codes[30]), (10, 5, 0, 0))
+        model.check_scaled(code, codes, 55, "array")
 
     def test_missing_setting(self):
         with self.assertRaises(ModelError):
@@ -210,6 +220,21 @@ class RunOutput(unittest.TestCase):
     def test_garbled(self):
         with self.assertRaises(ModelError):
             model.parse_run(self.read("model_array_log_garbled.txt"), "array", "transistor_code")
+
+    def test_no_code_column(self):
+        # the format before code(n): 'setting N ohm R'
+        with self.assertRaises(ModelError):
+            model.parse_run(self.read("model_array_log_no_code.txt"), "array", "transistor_code")
+
+    def test_code_out_of_range(self):
+        text = self.read("model_array_log.txt").replace("setting 30 code 27 ", "setting 30 code 64 ")
+        with self.assertRaises(ModelError):
+            model.parse_run(text, "array", "transistor_code")
+
+    def test_garbled_code(self):
+        text = self.read("model_array_log.txt").replace("setting 3 code 27 ", "setting 3 code 2.5 ")
+        with self.assertRaises(ModelError):
+            model.parse_run(text, "array", "transistor_code")
 
     def test_no_code(self):
         with self.assertRaises(ModelError):
@@ -228,6 +253,133 @@ class RunOutput(unittest.TestCase):
     def test_sweep_garbled(self):
         with self.assertRaises(ModelError):
             model.parse_sweep("sweep 0.1 ohm 48.2\nsweep 0.9 ohm fifty\n", "array")
+
+
+class NominalCode(unittest.TestCase):
+
+    def test_design(self):
+        self.assertEqual(model.nominal_half_codes(), 55)
+
+    def test_known_answer(self):
+        # the case gives 57 beside a scaler parameter of 55, which is not the source
+        self.assertEqual(model.nominal_half_codes(case("model_ctrl_nominal.sv")), 57)
+
+    def test_garbled(self):
+        with self.assertRaises(ModelError):
+            model.nominal_half_codes(case("model_ctrl_nominal_garbled.sv"))
+
+    def test_missing(self):
+        with self.assertRaises(ModelError):
+            model.nominal_half_codes(case("model_ctrl_nominal_missing.sv"))
+
+    def test_twice(self):
+        with self.assertRaises(ModelError):
+            model.nominal_half_codes(case("model_ctrl_nominal_twice.sv"))
+
+    def test_no_file(self):
+        with self.assertRaises(ModelError):
+            model.nominal_half_codes(case("model_ctrl_nothing.sv"))
+
+
+class ScaledCode(unittest.TestCase):
+    # N = 27.5
+
+    def test_known_answers(self):
+        # code 5: 27.5 - 22.5 x 50 / 65 = 10.19 at 65 ohm, -4.64 at 35 ohm
+        self.assertEqual(model.scaled_code(5, 0, 55), 10)
+        self.assertEqual(model.scaled_code(5, 15, 55), 5)
+        self.assertEqual(model.scaled_code(5, 30, 55), 0)
+        # code 55: 48.65 at 65 ohm, 66.79 at 35 ohm
+        self.assertEqual(model.scaled_code(55, 0, 55), 49)
+        self.assertEqual(model.scaled_code(55, 30, 55), 63)
+        # code 22: 23.27 and 19.64
+        self.assertEqual(model.scaled_code(22, 0, 55), 23)
+        self.assertEqual(model.scaled_code(22, 30, 55), 20)
+
+    def test_half_rounds_up(self):
+        # 27.5 + 3.5 x 50 / 35 = 32.5 and 27.5 - 3.5 x 50 / 35 = 22.5
+        self.assertEqual(model.scaled_code(31, 30, 55), 33)
+        self.assertEqual(model.scaled_code(24, 30, 55), 23)
+
+    def test_setting_31_as_30(self):
+        for code in (0, 5, 27, 40, 63):
+            self.assertEqual(model.scaled_code(code, 31, 55), model.scaled_code(code, 30, 55))
+
+    def test_other_nominal(self):
+        # N = 28: 28 - 18 x 50 / 35 = 2.29 and 28 + 18 x 50 / 35 = 53.71
+        self.assertEqual(model.scaled_code(10, 30, 56), 2)
+        self.assertEqual(model.scaled_code(46, 30, 56), 54)
+
+    def test_every_code_against_fractions(self):
+        for code in range(64):
+            for setting in range(31):
+                exact = Fraction(55, 2) + (code - Fraction(55, 2)) * 50 / (65 - setting)
+                rounded = min(max(math.floor(exact + Fraction(1, 2)), 0), 63)
+                self.assertEqual(model.scaled_code(code, setting, 55), rounded, (code, setting))
+
+    def test_run_off_code_n_fails(self):
+        codes = {setting: model.scaled_code(22, setting, 55) for setting in range(31)}
+        model.check_scaled(22, codes, 55, "array")
+        codes[30] = 22
+        with self.assertRaises(ModelError):
+            model.check_scaled(22, codes, 55, "array")
+
+    def test_disagreements_in_both_orders(self):
+        first = {setting: 27 for setting in range(31)}
+        second = dict(first)
+        second[4] = 28
+        second[30] = 26
+        self.assertEqual(model.code_disagreements(first, second), [4, 30])
+        self.assertEqual(model.code_disagreements(second, first), [4, 30])
+        self.assertEqual(model.code_disagreements(first, dict(first)), [])
+
+    def test_disagreements_unequal_settings_fail(self):
+        with self.assertRaises(ModelError):
+            model.code_disagreements({0: 27, 1: 27}, {0: 27})
+
+
+class SettingsFile(unittest.TestCase):
+    # written by the bench, read by the datasheet script
+
+    def test_round_trip(self):
+        specification = importlib.util.spec_from_file_location(
+            "plot_datasheet", os.path.join(ROOT, "scripts", "plot_datasheet.py"))
+        plot = importlib.util.module_from_spec(specification)
+        specification.loader.exec_module(plot)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "model_settings.csv")
+            model.write_settings_csv(path, {0: 10, 30: 0}, {0: 10, 30: 1}, {0: 65.41, 30: 33.92},
+                                     {0: 65.4079, 30: 33.9239})
+            self.assertEqual(plot.read_settings(path), {0: (10, 10, 65.41, 65.4079), 30: (0, 1, 33.92, 33.9239)})
+
+    def test_unequal_settings_fail(self):
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(ModelError):
+            model.write_settings_csv(os.path.join(folder, "model_settings.csv"), {0: 10, 30: 0}, {0: 10},
+                                     {0: 65.4, 30: 33.9}, {0: 65.4, 30: 33.9})
+
+
+class DeckValues(unittest.TestCase):
+
+    def test_known_answer(self):
+        text = model_parameters.fill_deck("title\n.include $SIGNOFF_HEADER\nlet half = $NOMINAL_HALF_CODES\n"
+                                          "foreach bit 1 0\n  alter vbank$bit dc = 0\nend\n",
+                                          "/h.spice", "/n.spice", {"NOMINAL_HALF_CODES": 55})
+        self.assertIn(".include /h.spice", text)
+        self.assertIn("let half = 55\n", text)
+        self.assertIn("vbank$bit", text)
+
+    def test_name_not_in_deck_fails(self):
+        with self.assertRaises(ModelError):
+            model_parameters.fill_deck("title\nlet half = 55\n", "/h", "/n", {"NOMINAL_HALF_CODES": 55})
+
+    def test_value_left_out_fails(self):
+        with self.assertRaises(ModelError):
+            model_parameters.fill_deck("title\nlet half = $NOMINAL_HALF_CODES\n", "/h", "/n")
+
+    def test_array_deck_takes_nominal(self):
+        with open(os.path.join(ROOT, "benches", "model_array.sp")) as handle:
+            text = model_parameters.fill_deck(handle.read(), "/h", "/n", {"NOMINAL_HALF_CODES": 55})
+        self.assertIn("let half = 55\n", text)
 
 
 class Comparison(unittest.TestCase):
@@ -333,39 +485,67 @@ class Model(unittest.TestCase):
     def test_negative_head_fails(self):
         self.assert_fatal(case("model_parameters_negative_head.txt"), "head_ohm must not be negative")
 
-    def known_answer(self, parameters, head):
+    def known_answer(self, parameters, head, external=400.0):
         main, legs, bank, replica, trial = self.conductances(head)
-        result, figures = self.run_model(case(parameters))
+        result, figures = self.run_model(case(parameters), external)
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         self.assertAlmostEqual(figures["replica_ohm_0"], 1 / replica, delta=1e-3)
         self.assertAlmostEqual(figures["replica_ohm_63"], 1 / (replica + sum(trial)), delta=1e-3)
-        # the search at vdd/2 against 400 ohm, MSB first
+        # the search at vdd/2 against the resistor, MSB first
         code = 0
         for bit in range(5, -1, -1):
             trial_code = code | (1 << bit)
-            if 1 / (replica + sum(trial[b] for b in range(6) if trial_code >> b & 1)) > 400:
+            if 1 / (replica + sum(trial[b] for b in range(6) if trial_code >> b & 1)) > external:
                 code = trial_code
         self.assertEqual(figures["code"], code)
         self.assertEqual(figures["range_error"], 0)
-        network = main + sum(bank[b] for b in range(6) if code >> b & 1)
-        self.assertAlmostEqual(figures["setting_0"], 1 / network, delta=1e-4)
-        self.assertAlmostEqual(figures["setting_15"], 1 / (network + sum(legs[:15])), delta=1e-4)
-        self.assertAlmostEqual(figures["setting_30"], 1 / (network + sum(legs)), delta=1e-4)
+        # the main bank at code(n) of that code
+        half = model.nominal_half_codes()
+
+        def network(setting):
+            scaled = model.scaled_code(code, setting, half)
+            self.assertEqual(figures[f"bank_{setting}"], scaled)
+            return main + sum(bank[b] for b in range(6) if scaled >> b & 1)
+
+        self.assertAlmostEqual(figures["setting_0"], 1 / network(0), delta=1e-4)
+        self.assertAlmostEqual(figures["setting_15"], 1 / (network(15) + sum(legs[:15])), delta=1e-4)
+        self.assertAlmostEqual(figures["setting_30"], 1 / (network(30) + sum(legs)), delta=1e-4)
         self.assertEqual(figures["setting_31"], figures["setting_30"])
-        self.assertAlmostEqual(figures["current_15_at_31"], 0.9 * (network + sum(legs)), delta=1e-7)
+        self.assertEqual(figures["bank_31"], figures["bank_30"])
+        self.assertAlmostEqual(figures["current_at_31"], 0.9 * (network(30) + sum(legs)), delta=1e-7)
         self.assertEqual(figures["powerdown_ohm"], 1e12)
+        return code, figures
+
+    def test_code_n_apart_from_the_code(self):
+        # 450 ohm calibrates to 10 with these parameters: code(n) is 14 at
+        # 65 ohm and 3 at 35 ohm, so a bank left at the code fails
+        code, figures = self.known_answer("model_parameters.txt", 0.0, external=450.0)
+        self.assertEqual(code, 10)
+        self.assertEqual((figures["bank_0"], figures["bank_15"], figures["bank_30"]), (14, 10, 3))
+
+    def test_setting_follows_on_the_third_edge(self):
+        # 30 is held with clk stopped, then 15 is taken on the third edge
+        _, figures = self.known_answer("model_parameters.txt", 0.0)
+        self.assertEqual(figures["stopped_ohm"], figures["setting_30"])
+        self.assertEqual(figures["edge_2_ohm"], figures["setting_30"])
+        self.assertEqual(figures["edge_3_ohm"], figures["setting_15"])
+        self.assertNotEqual(figures["setting_15"], figures["setting_30"])
 
     def test_missing_resistor_ends_at_code_0(self):
         result, figures = self.run_model(case("model_parameters.txt"), external=1e12)
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         self.assertEqual(figures["code"], 0)
         self.assertEqual(figures["range_error"], 1)
+        # code(n) of 0: 27.5 - 27.5 x 50 / 65 = 6.35 at 65 ohm, clamped at 35 ohm
+        self.assertEqual((figures["bank_0"], figures["bank_15"], figures["bank_30"]), (6, 0, 0))
 
     def test_shorted_resistor_ends_at_code_63(self):
         result, figures = self.run_model(case("model_parameters.txt"), external=0)
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         self.assertEqual(figures["code"], 63)
         self.assertEqual(figures["range_error"], 1)
+        # 27.5 + 35.5 x 50 / 65 = 54.81 at 65 ohm, clamped at 35 ohm
+        self.assertEqual((figures["bank_0"], figures["bank_15"], figures["bank_30"]), (55, 63, 63))
 
     def assert_fatal(self, parameters, words):
         result, figures = self.run_model(parameters)
