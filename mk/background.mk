@@ -8,6 +8,9 @@
 # rewritten deck is checked for every change, so that a stale pattern cannot
 # leave the co-simulation in. A failed dynamic gmin step is no failure when
 # true gmin stepping then finds the operating point, as it does here.
+# Device bypass is turned off: with it ngspice skipped flip-flops of the
+# kit-cell netlist on their clock edges, and the step counter jumped from 0
+# to 15 at the first edge. The run then takes about eight times as long.
 background_netlist_folder := build/background_netlist
 
 background-netlist: benches/background.sp benches/measure.py benches/corner.sh build/synth/becat_ctrl.spice \
@@ -21,11 +24,13 @@ background-netlist: benches/background.sp benches/measure.py benches/corner.sh b
 	  -e 's/^\.param first_ohm=.*/.param first_ohm=385/' \
 	  -e 's/^\.param record_end=.*/.param record_end=3500n/' \
 	  -e 's/^\.param fine_start=.*/.param fine_start=2549n/' \
+	  -e 's/^\.option klu bypass=1$$/.option klu bypass=0/' \
 	  benches/background.sp > $(background_netlist_folder)/background.sp
 	grep -q '^\.include $$ROOT/build/synth/becat_ctrl\.spice$$' $(background_netlist_folder)/background.sp
 	! grep -qE 'd_cosim|becat_ctrl_cosim' $(background_netlist_folder)/background.sp
 	test $$(grep -cE '^\.param (wake_ohm=432|first_ohm=385|record_end=3500n|fine_start=2549n)$$' \
 	  $(background_netlist_folder)/background.sp) -eq 4
+	grep -qx '\.option klu bypass=0' $(background_netlist_folder)/background.sp
 	sh benches/corner.sh -s tt $(background_netlist_folder)/background.sp $(CURDIR) \
 	  > $(background_netlist_folder)/deck.sp
 	cd $(background_netlist_folder) && /usr/bin/time -f 'ngspice: %U s of CPU, %e s of wall time' \

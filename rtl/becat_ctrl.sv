@@ -267,8 +267,8 @@ module becat_clock_input (
 `ifdef SYNTHESIS
     sky130_fd_sc_hd__a21o_1 hold (.A1(stop_held), .A2(clock), .B1(stop), .X(stop_held));
     // clk reaches only the b input: with stop high its pull-down stack is
-    // open and the output stays low; drive 4, as the clock gates below
-    sky130_fd_sc_hd__and2b_4 gate (.A_N(stop_held), .B(clock), .X(gated_clock));
+    // open and the output stays low
+    sky130_fd_sc_hd__and2b_1 gate (.A_N(stop_held), .B(clock), .X(gated_clock));
 `else
     assign stop_held = stop | (stop_held & clock);
     assign gated_clock = clock & ~stop_held;
@@ -281,12 +281,7 @@ module becat_clock_gate (
     output logic gated_clock
 );
 `ifdef SYNTHESIS
-    // drive 4 for the netlist before the clock tree
-    // In the kit-cell netlist each gate drives its 20 to 50 flip-flops
-    // directly. At drive 1 that edge took 1 ns, and in transistors the step
-    // counter raced through on it (7 to 1 at tt, a background calibration
-    // of 16 cycles). The stock flow builds a tree behind the gate anyway.
-    sky130_fd_sc_hd__dlclkp_4 gate (.CLK(clock), .GATE(enable), .GCLK(gated_clock));
+    sky130_fd_sc_hd__dlclkp_1 gate (.CLK(clock), .GATE(enable), .GCLK(gated_clock));
 `else
     logic enable_latched;
 
