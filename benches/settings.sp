@@ -9,9 +9,11 @@ Becat every setting after one wake-up calibration
 * setting n held for hold cycles from start + n hold periods, n = 0 to 30
 * A change reaches legs and bank on the third rising clk edge after it. Each
 * change comes 25 ns before a rising edge, so legs and bank settle 225 ns
-* after it, and each setting is read just before the next change.
+* after it, and each setting is read just before the next change. Three
+* cycles are the change's own and one more; ff_cold read 3.0745% at five
+* and at three.
 .param period=100n
-.param hold=5
+.param hold=3
 .param start=1425n
 .csparam stop_time={start + 31*hold*period}
 

@@ -295,3 +295,43 @@ Test modules shadowed by the benches
   packages made benches/logic.py and benches/model.py hide tests/logic and
   tests/model, and discovery failed. The head count test moved beside the
   model's tests, which load benches by path.
+
+Scaler too large as a general multiplier
+  The first scaled-code logic took N = 27.4 in tenths, with an offset and a
+  slope table of 16 fraction bits, and becat_ctrl grew from 191 to 1188
+  cells. With N taken as 27.5, the nearest half code, code(n) is
+  28 + floor(25 (2c - 55) / (65 - n)): one table of 12 fraction bits, exact
+  at every code and setting, and 693 cells in all.
+
+Setting read between two values
+  Each setting bit has its own two-flip-flop synchroniser, so a change that
+  met a clock edge could be caught bit by bit across two edges; 15 to 16 then
+  passed through 0 or 31 for one cycle, and legs and bank were set for it.
+  After ready a setting is now applied only when both stages agree, which
+  delays such a change by one edge, still within 0.4 us.
+
+Background calibration out of step on the kit-cell netlist
+  The 385 ohm crossing at tt with the logic as its kit-cell netlist in
+  transistors runs its background calibration for 16 cycles instead of 10:
+  at the eighth core edge the step counter goes from 7 to 1 and the search
+  starts again, so the update lands at code 31 and does not cross 32. The
+  wake-up calibration before it runs correctly (code 19 at 432 ohm), and
+  the co-simulated RTL and the Icarus run of the same netlist count
+  correctly. Three attempts failed alike: the drive-1 clock gates with
+  ngspice's device bypass (16 cycles), without it (16 cycles), and drive-4
+  clock gates without it (17 cycles; with bypass, that netlist's counter
+  jumped from 0 to 15 at the first edge, so the crossing target now runs
+  without bypass). The cause is not found; the item stands in
+  signoff/pending and the crossing has no figure in that view.
+
+Background current counted with its recovery as idle
+  The first average background current counted the 80 ns recovery of the
+  supply current after each calibration as idle current and read 25.3 uA at
+  tt. The calibration's share now runs from its start edge to the last three
+  idle cycles before recal falls, and the idle mean comes from those cycles.
+
+One clock gate on 47 flip-flops in the flow
+  The stock flow built its clock tree only from the input clock gate's net,
+  so one dlclkp_1 drove the 47 gate registers at a 2 ns slew. The outputs of
+  both clock gates are now tree roots too, and the final report's clock
+  picture, which hung on a dummy load, runs without dummy loads.

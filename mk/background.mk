@@ -6,11 +6,12 @@
 # to that update edge at 2550 ns. The co-simulation gives every gate bit one
 # bridge delay, and this run gives each its own flip-flop and driver. The
 # rewritten deck is checked for every change, so that a stale pattern cannot
-# leave the co-simulation in. A failed dynamic gmin step is no failure when
-# true gmin stepping then finds the operating point, as it does here.
-# Device bypass is turned off: with it ngspice skipped flip-flops of the
-# kit-cell netlist on their clock edges, and the step counter jumped from 0
-# to 15 at the first edge. The run then takes about eight times as long.
+# leave the co-simulation in. Failed dynamic or true gmin stepping is no
+# failure when source stepping then finds the operating point, as it does
+# here. Device bypass is turned off: it can skip a flip-flop's evaluation on
+# a clock edge, and on this netlist built with drive-4 clock gates it made
+# the step counter jump from 0 to 15 at the first edge.
+
 background_netlist_folder := build/background_netlist
 
 background-netlist: benches/background.sp benches/measure.py benches/corner.sh build/synth/becat_ctrl.spice \
@@ -36,7 +37,7 @@ background-netlist: benches/background.sp benches/measure.py benches/corner.sh b
 	cd $(background_netlist_folder) && /usr/bin/time -f 'ngspice: %U s of CPU, %e s of wall time' \
 	  -o time.txt ngspice -b deck.sp > run.log 2>&1
 	! grep -iE '^error|fatal|failed' $(background_netlist_folder)/run.log \
-	  | grep -vx 'Warning: Dynamic gmin stepping failed' | grep -q .
+	  | grep -vxE 'Warning: (Dynamic|True) gmin stepping failed' | grep -q .
 	cat $(background_netlist_folder)/time.txt
 	python3 benches/measure.py crossing --folder $(background_netlist_folder) --vdd 1.8 \
 	  | tee $(background_netlist_folder)/figures.txt
