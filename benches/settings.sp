@@ -9,9 +9,9 @@ Becat every setting after one wake-up calibration
 * setting n held for hold cycles from start + n hold periods, n = 0 to 30
 * A change reaches legs and bank on the third rising clk edge after it. Each
 * change comes 25 ns before a rising edge, so legs and bank settle 225 ns
-* after it, and each setting is read just before the next change. Three
-* cycles are the change's own and one more; ff_cold read 3.0745% at five
-* and at three.
+* after it, and each setting is read over the 20 ns ending 5 ns before the
+* next change, 50 ns after its legs and bank moved. ff_cold read 3.0745% at
+* a hold of five cycles and of three.
 .param period=100n
 .param hold=3
 .param start=1425n
