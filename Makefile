@@ -39,11 +39,14 @@ test: build
 # The macro's run takes most of the time and leaves cores idle in its
 # serial steps, so the drawn blocks' runs go one after another beside it.
 # Every run goes on after another has failed; each log is printed whole.
+# signoff gives each planted fault its cores over the number of faults, so
+# the macro's run asks for 15: three a fault, which lets the unscaled-code
+# fault rerun the settings bench's corners three at a time rather than one.
 BLOCK_CONFIGURATIONS := $(filter-out signoff/becat.toml,$(CONFIGURATIONS))
 
 check: test
 	@status=0; \
-	signoff run signoff/becat.toml > build/becat.signoff.log 2>&1 & macro=$$!; \
+	signoff run signoff/becat.toml -j 15 > build/becat.signoff.log 2>&1 & macro=$$!; \
 	for configuration in $(BLOCK_CONFIGURATIONS); do \
 	  signoff run $$configuration -j 3 > build/$$(basename $$configuration .toml).signoff.log 2>&1 || status=1; \
 	done; \
