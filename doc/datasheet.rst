@@ -9,7 +9,12 @@ impedance, is compared with an external 400 ohm resistor, and a six-bit
 successive-approximation search trims a binary-weighted bank in the main
 network and in the replica. The search finishes 1.1 to 1.2 us after
 power-down is released. In power-down every leg is off and the macro draws
-0.06 uA.
+0.118 uA.
+
+Two modes follow from the one calibration. The main bank runs at a code
+scaled to the setting, code(n), so that every setting from 65 to 35 ohm is
+corrected, not only 50 ohm. With recal high the macro recalibrates in the
+background, once every 1024 clock cycles, while the termination stays in use.
 
 Each leg is a res_generic_po resistor on the pad side of two stacked
 nfet_01v8 switches. The upper gate is held at vdd and the code drives the
@@ -30,8 +35,8 @@ Block diagram
             │          │         (6 bit)   + bank, x8 Z)   │ minus (StrongARM +      │
            vss        vss        vss       vss     reference ───┘  SR latch)        │
                                                   (gated string)                    │
-      setting[4:0] ── decoder ── thermometer ── drivers ── lower gates             │
-      clk, pd ─────── sequencer and SAR ── replica trial, main code, enables ◄──────┘
+      setting[4:0] ── synchroniser ── decoder, scaler ── registers ── drivers       │
+      clk, pd, recal ── sequencer and SAR ── replica trial, code(n), enables ◄──────┘
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -60,8 +65,10 @@ Block diagram
        through a copy of the tap's source network
    * - becat_ctrl
      - ``rtl/becat_ctrl.sv``
-     - input clock gate, pd reset synchroniser, sequencer, 6-bit SAR,
-       setting decoder
+     - input clock gate, pd reset synchroniser, recal and setting
+       synchronisers, wake-up and background sequencer, 6-bit SAR, setting
+       decoder, bank code scaled to the setting (becat_code_scaler), every
+       leg and bank gate from a flip-flop on a gated clock of its own
    * - becat
      - ``spice/becat.spice``
      - the assembly
@@ -90,23 +97,34 @@ Ports
      - 1.8 V nominal, 1.62 to 1.98 V
    * - clk
      - input
-     - 10 MHz calibration clock; may run during power-down
+     - 10 MHz clock for the wake-up calibration, setting changes and
+       background calibration; may run during power-down
    * - pd
      - input
-     - high: legs, reference and comparator off, logic reset
+     - high: legs, reference and comparator off, logic reset, whatever
+       recal does
+   * - recal
+     - input
+     - after ready, high: a background calibration at once, then one every
+       1024 clk cycles; low: none, and the sequencer's clock stops.
+       Synchronised to clk; ignored until ready
    * - setting[4:0]
      - input
-     - 0 is 65 ohm, 15 is 50 ohm, 30 is 35 ohm; 31 is taken as 30
+     - 0 is 65 ohm, 15 is 50 ohm, 30 is 35 ohm; 31 is taken as 30.
+       Synchronised to clk: with clk running, legs and bank follow a change
+       within 0.4 us
    * - ready
      - output
-     - calibration done; the legs follow setting
+     - wake-up calibration done; the legs and bank follow setting
    * - code[5:0]
      - output
-     - each trial during calibration, then the calibrated bank code
+     - the search register during the wake-up search, then the calibrated
+       code c; the bank runs at code(n) of c
    * - range_error
      - output
-     - the search ended at code 0 or 63 (external resistor missing,
-       shorted or off-value); held until the next pd
+     - the last completed search ended at code 0 or 63 (external resistor
+       missing, shorted or off-value); set at the load and at each
+       background update, cleared by pd
 
 Operating conditions
 --------------------
@@ -127,7 +145,7 @@ Operating conditions
      - -40 C
      - 27 C
      - 85 C
-   * - clk frequency during calibration
+   * - clk frequency
      -
      - 10 MHz
      - 10 MHz
@@ -147,15 +165,16 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below is from the sign-off run of revision 049d29a (``.ci/run``
-on a clean clone, ``signoff run`` on each configuration in ``signoff/``).
+Every figure below is from the sign-off run of revision bb33ea9
+(``.ci/run`` on a clean clone, ``signoff run`` on each configuration in
+``signoff/``).
 The leg array, drivers, reference and comparator are simulated as their
 extracted layouts (Magic, capacitance only), the array with its drawn wiring
 resistance in series. The wires between blocks are estimates (15 fF a gate
 net and on tap, decision, compare and the reference's enable). The logic is
-RTL co-simulated in Icarus behind kit-cell buffers (calibration), its
-kit-cell netlist in transistors (power-down) or RTL inside the model (logic
-rows); signoff labels the rows that simulate these kit cells "met on the
+RTL co-simulated in Icarus behind kit-cell buffers (calibration, settings
+and background), its kit-cell netlist in transistors (power-down) or RTL
+inside the model (logic rows); signoff labels the rows that simulate these kit cells "met on the
 schematic", because the kit cells have no extracted layout. Resistance is V/I at a
 pad voltage of 0.9 V. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot
 (1.62 V, -40 and 85 C, the kit's high resistor and capacitor sets) and
@@ -184,13 +203,13 @@ corner.
      - every analog block extracted, whole macro
    * - 50 ohm setting after calibration under mismatch (r50_mismatch)
      - 47.5 to 52.5 ohm
-     - 50.53 ohm
-     - ss_hot sample 11 (least 49.67)
+     - 50.75 ohm
+     - ff_hot sample 1 (least 49.70)
      - every analog block extracted, whole macro
    * - the same within 3% (r50_stretch, a stretch row)
      - 48.5 to 51.5 ohm
-     - 50.53 ohm
-     - ss_hot sample 11
+     - 50.75 ohm
+     - ff_hot sample 1
      - every analog block extracted, whole macro
    * - 50 ohm setting, array alone with an ideal decision, under mismatch
        (array_r50)
@@ -209,11 +228,11 @@ corner.
      - 1.20 us
      - ss_cold (1.10 elsewhere)
      - every analog block extracted, logic co-simulated
-   * - supply and pad current in power-down, pad at 0.9 V, clk running
-       (powerdown_current)
+   * - supply and pad current in power-down, pad at 0.9 V, clk running,
+       recal low and high (powerdown_current)
      - at most 2 uA
-     - 0.058 uA
-     - ff_hot
+     - 0.118 uA
+     - ff_hot, recal high (0.11761 uA low)
      - every analog block extracted, logic as kit cells
    * - supply current during calibration, terminated load excluded
        (calibration_current)
@@ -227,15 +246,46 @@ corner.
      - 1.62 V
      - every corner
      - extracted array and drivers
-   * - model against transistors at every setting, at the calibrated code
-       (model_agreement)
+   * - largest error of V/I at 0.9 V against 65 - n ohm over settings 0
+       to 30 after one wake-up calibration (every_setting)
+     - at most 5%
+     - -3.07%
+     - ff_cold, setting 30
+     - every analog block extracted, whole macro, logic co-simulated
+   * - 50 ohm setting after a background calibration at unchanged
+       conditions (background_r50)
+     - 47.5 to 52.5 ohm
+     - 50.23 ohm
+     - ss_cold
+     - every analog block extracted, whole macro, logic co-simulated
+   * - 50 ohm setting after a background calibration against 432 ohm,
+       against 54 ohm (background_tracking)
+     - -5 to 5%
+     - -1.85%
+     - ff_cold
+     - every analog block extracted, whole macro, logic co-simulated
+   * - largest change of V/I during a background calibration, 5 ns before
+       each clk edge and 10 ns after the update (background_hold)
+     - at most 5%
+     - 0.037%
+     - tt
+     - every analog block extracted, whole macro, logic co-simulated
+   * - time that V/I lies more than 5% from its new value at an update
+       across code 32 (background_glitch)
+     - at most 2 ns
+     - 1.28 ns
+     - ss_cold
+     - every analog block extracted, whole macro, logic co-simulated
+   * - model against transistors at every setting, at code(n) of the
+       calibrated code (model_agreement)
      - at most 1.5 ohm
-     - 0.0095 ohm
+     - 0.0093 ohm
      - ff_hot (least 0.0011 at ff_cold)
      - model against extracted array
    * - failures of the self-checking bench around the model (logic_bench)
      - 0
-     - 0 in 33 cases, 9494 checks
+     - 0 in 95 cases, 38761
+       checks
      - one run, model parameters at tt
      - RTL in the model
    * - outputs unknown after reset (logic_reset)
@@ -246,14 +296,14 @@ corner.
    * - worst setup slack at the slow and fast corners, 5% derate
        (flow_setup_slack)
      - at least 0
-     - 5.92 ns
-     - slow (fast 8.44 ns)
+     - 1.25 ns
+     - slow (fast 3.53)
      - routed, stock flow
    * - worst hold slack at the slow and fast corners, 5% derate
        (flow_hold_slack)
      - at least 0
-     - 0.145 ns
-     - fast (slow 0.551 ns)
+     - 0.112 ns
+     - fast (slow 0.407)
      - routed, stock flow
    * - routing violations, DRC and antenna (flow_violations)
      - 0
@@ -306,14 +356,14 @@ The calibration bench found these codes and figures at each corner:
      - 32 16 24 28 26 27
      - 50.18
      - 1.10
-     - 1.82
-     - 27 to 28
+     - 1.83
+     - 26 to 27
    * - ss_cold
      - 38
      - 32 48 40 36 38 39 38
      - 50.23
      - 1.20
-     - 1.61
+     - 1.62
      - 38 to 39
    * - ss_hot
      - 55
@@ -328,14 +378,14 @@ The calibration bench found these codes and figures at each corner:
      - 50.15
      - 1.10
      - 2.15
-     - 5 to 6
+     - 4 to 5
    * - ff_hot
      - 17
      - 32 16 24 20 18 17
      - 50.21
      - 1.10
      - 2.09
-     - 17 to 18
+     - 16 to 17
 
 The search trace lists the trial codes, and then the final code where the
 load step drops the last trial's bit. That step moves code final from 1.10
@@ -344,10 +394,31 @@ to 1.20 us at ss_cold.
 Calibration sequence
 --------------------
 
-Calibration runs at every release of pd, with clk running at 10 MHz. The
-input clock gate opens on the first rising edge of clk after pd falls,
-whatever the phase of clk when pd fell, so the sequence below counts rising
-edges from that edge on.
+Calibration runs at every release of pd, with clk running at 10 MHz, and
+in the background while recal is high. becat_ctrl takes three clocks from
+clk, each through a gate:
+
+- The input clock is clk stopped by pd at the macro's input. It opens on
+  the first rising edge of clk after pd falls, whatever the phase of clk
+  when pd fell, and stays stopped while pd is high, so that no flip-flop or
+  clock-gate cell toggles in power-down even with clk running. It clocks
+  pd's reset synchroniser and the recal and setting synchronisers, two
+  flip-flops a bit, and runs whenever pd is low.
+- The core clock runs the sequencer and the SAR. A kit clock-gate cell
+  passes it from the reset release until ready, and after ready only while
+  recal is seen high or a background calibration is in progress, and for
+  one edge after recal is seen low.
+- The gate clock loads the leg and bank gate registers, the calibrated code
+  and range_error. A second kit clock-gate cell passes it only on the load
+  edge, on a background update and on a change of the synchronised
+  setting.
+
+Every signal that drives the array's gates (base, the 30 legs, the six bank
+bits, the replica's trial bits and enable) leaves a flip-flop. A change
+therefore reaches the drivers on one clock edge, all bits together, and
+carries none of the decoder's or the scaler's combinational hazards.
+
+The wake-up counts rising edges of clk from the first after pd falls.
 
 .. list-table::
    :header-rows: 1
@@ -370,17 +441,71 @@ edges from that edge on.
        the bit
    * - load
      - 12
-     - code to the main bank, ready high, reference and replica off, clock
-       stopped
+     - code(n) of the final code to the main bank, legs to setting, ready
+       high, reference and replica off; the core clock stops unless recal
+       is high
 
 ready rises on the 12th rising edge after pd falls, 1.1 to 1.2 us after
 release at 10 MHz. The calibration bench measures code final at 1.10 us at
-four corners and 1.20 us at ss_cold, where the load step changes the code.
-The legs stay off until ready. A setting change during calibration is
-ignored until ready, and afterwards the legs follow setting through the
-combinational decoder with the clock stopped. pd rising at any step resets
-the logic and turns the legs off at once. range_error is set at the load
-step when the final code is 0 or 63 and is cleared by the next pd.
+four corners and 1.20 us at ss_cold, where the load step changes the code
+(sign-off run of revision bb33ea9). The legs stay off until ready; the load
+takes the setting then present. pd rising at any step resets the logic and
+turns the legs off at once. range_error is set at the load when the final
+code is 0 or 63, follows each background update and is cleared by the next
+pd.
+
+setting is synchronised by two flip-flops a bit on the input clock. After
+ready, a change reaches the legs and the bank together on one edge of the
+gate clock: for a change just after a rising edge of clk, the third rising
+edge, at most 0.4 us at 10 MHz. The bank takes code(n) of the calibrated code
+for the new setting on the same edge. A change is taken only once both
+synchroniser stages agree, so a change whose bits meet a clock edge at
+different times is applied one edge later, still within 0.4 us, and a value
+that setting never held is not applied. The legs and bank follow setting
+only with clk running.
+
+After ready, with recal high, a background calibration runs on the replica
+while the main network stays in use. The table counts rising edges of clk
+from a rise of recal just after an edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 70
+
+   * - Step
+     - Rising edges
+     - Action
+   * - synchroniser
+     - 1 and 2
+     - recal is synchronised; the core clock starts
+   * - wake
+     - 3 to 5
+     - reference, replica and comparator clock on, replica bank at trial
+       100000; legs and main bank unchanged
+   * - search
+     - 6 to 11
+     - as at wake-up, on the replica alone
+   * - update
+     - 12
+     - the main bank takes code(n) of the new code; code and range_error
+       follow; reference and replica off
+
+A background calibration is ten rising edges from its start: wake 3, search
+6 and update 1. While recal stays high the next one starts 1024 rising edges
+after the last one's start, 102.4 us at 10 MHz, so the replica and reference
+are on for 9 of every 1024 cycles. ready stays high and the legs and bank
+follow setting throughout; code shows the calibrated code until the update.
+If recal is already high at ready, the first background calibration starts
+on the edge after the load.
+
+recal falling aborts a background calibration in progress. On the third
+rising edge after recal falls, once it is seen low, the calibration stops
+with no update: the bank, code and range_error keep their values, and the
+reference and replica turn off. The core clock then stops. The first
+background calibration after recal rises therefore completes only if recal
+stays high until after the tenth rising edge after the rise. recal rising
+again starts a new one on the third rising edge, whatever the count. pd rising at any step resets
+everything at once and turns the legs off, whatever recal does.
 
 .. figure:: code_search.png
 
@@ -388,28 +513,223 @@ step when the final code is 0 or 63 and is cleared by the next pd.
    (whole macro, extracted array, becat_ctrl co-simulated in Icarus). The
    short spikes are bits of one step changing a few nanoseconds apart.
 
-Resistance at every setting
----------------------------
+Every setting after one calibration
+-----------------------------------
 
-Only the 50 ohm setting is calibrated exactly. The bank's correction is
-added to every setting, so the other settings drift at the extreme corners.
-The table gives V/I at a pad voltage of 0.9 V at each corner after that
-corner's calibration, from the model and from the transistors (extracted
-array with its drawn wiring, each at its own calibrated code), as printed by
-the model bench of the sign-off run of revision 049d29a. The model's code
-equals the transistors' at every corner.
+Calibration trims the 50 ohm setting. The corner scales the fixed part of
+the network (base leg, thermometer legs and half-LSB element) and the bank
+by nearly the same factor, but the bank's correction is a conductance added
+to every setting, so with one code at every setting the others drift at the
+extreme corners: on the extracted array 65 ohm read +8.2% and 35 ohm -6.5% at
+ff_cold, and 35 ohm +6.5% at ss_hot (model bench of the sign-off run of
+revision 049d29a, at the calibrated code). The main bank therefore runs at a
+code scaled to the setting:
+
+::
+
+   code(n) = N + (c - N) x 50 / (65 - n)
+
+where c is the calibrated code, n the setting (31 is taken as 30) and N the
+bank code at which the typical fit makes every setting exact. Each leg is
+sized for its setting with the bank at N, so the fixed part at setting n is
+F(n) = 1/R(n) - N L, with L the LSB's conductance. With a the corner's
+factor, calibration finds a (F(15) + c L) = 1/(50 ohm), and setting n is
+exact where a (F(n) + code(n) L) = 1/((65 - n) ohm), which gives the
+formula.
+At n = 15 it gives c itself.
+
+N is 27.5. At tt the extracted array reads 50.18 ohm at code 27 with an LSB
+of 0.43 ohm there, so the 50 ohm setting, and with it every leg sized at
+that code, is exact at N = 27.42. 27.5 is the nearest half code. It lets the
+scaler work on whole half codes, and it moves a scaled code by at most 0.04
+code. N has one source, ``NOMINAL_HALF_CODES`` in becat_ctrl (55 half
+codes); the model bench reads it from there for its transistor side.
+
+code(n) is rounded half up, so a scaled code that falls midway between two
+codes takes the higher, and held within 0 to 63. The rounding leaves a
+quantisation of ±(½ + ½ x 50/(65 - n)) LSB at setting n, ±0.88 LSB at 65 ohm,
+since the search's own half LSB is scaled with c. The hold leaves an error
+where the bank runs out of range: with the calibration bench's codes, 35 ohm
+needs code(30) = -4.6 at ff_cold (code 5) and takes 0, and 66.8 at ss_hot
+(code 55) and takes 63. The replica always takes the plain trial code, and
+the code output stays c.
+
+The settings bench calibrates the whole macro at wake-up (every analog block
+extracted, becat_ctrl co-simulated), then steps through settings 0 to 30 with
+clk running and recal low, and reads V/I at 0.9 V at each against 65 - n
+ohm. Its row every_setting holds the worst setting within 5% at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Corner
+     - Code
+     - Worst setting
+     - Error
+   * - tt
+     - 27
+     - 0
+     - +0.53%
+   * - ss_cold
+     - 38
+     - 6
+     - +0.84%
+   * - ss_hot
+     - 55
+     - 30
+     - +2.28%
+   * - ff_cold
+     - 5
+     - 30
+     - -3.07%
+   * - ff_hot
+     - 17
+     - 0
+     - +1.01%
+
+The table below gives V/I at a pad voltage of 0.9 V at each corner after
+that corner's calibration, with the main bank at code(n) of the calibrated
+code, from the model and from the transistors (extracted array with its
+drawn wiring, each at code(n) of its own calibrated code), as printed by the
+model bench of the sign-off run of revision bb33ea9. The code(n)
+column is the bank code at each setting; where the model's differs from the
+transistors' it gives both. In that run the model and the transistors agree
+on the code and on code(n) at
+all five corners.
 
 .. include:: datasheet_settings.rst
 
 .. figure:: resistance_settings.png
 
-   Resistance against setting at each corner after calibration, and the
-   model's difference from the transistors (model bench).
+   Resistance against setting at each corner after calibration, at code(n),
+   and the model's difference from the transistors (model bench).
 
 .. figure:: resistance_pad_voltage.png
 
    V/I at the 50 ohm setting against pad voltage at each corner after
    calibration (model bench: the model and the extracted array).
+
+Background recalibration
+------------------------
+
+The wake-up calibration holds the termination against the external
+resistor at the temperature and supply of the wake-up. With recal high the
+macro recalibrates in the background, once every 1024 clk cycles, while the
+pad stays terminated; the sequence is in Calibration sequence. Each update
+moves the main bank to code(n) of the new code in one step.
+
+The background bench calibrates the whole macro at wake-up (every analog
+block extracted, becat_ctrl co-simulated), raises recal, and restarts each
+background calibration by dropping recal for three cycles, instead of
+waiting 1024 cycles, which would take over an hour of transient a corner;
+the logic bench checks the 1024-cycle period, the abort and the start at
+ready on the model. After one background calibration at unchanged
+conditions it reads r50. The external resistor then steps from 400 to 432
+ohm, more than the 5% tolerance, so that an update that fails to track
+fails the row; the 50 ohm setting is judged against 54 ohm. It then steps to
+385 ohm, which carries the code across 32 at tt, and the bench measures that
+update's spike. The hold figure is the largest deviation of V/I from its
+calibrated value, 5 ns before every clk edge of the first background
+calibration and 10 ns after its update.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 18 14 14 26
+
+   * - Corner
+     - r50 (ohm)
+     - Tracking at 432 ohm
+     - Hold
+     - Spike (ns)
+     - Codes (wake-up, unchanged, 432 ohm, 385 ohm)
+   * - tt
+     - 50.18
+     - +0.81%
+     - 0.037%
+     - 0.38
+     - 27, 27, 18, 32
+   * - ss_cold
+     - 50.23
+     - +0.16%
+     - 0.021%
+     - 1.28
+     - 38, 38, 29, 43
+   * - ss_hot
+     - 50.16
+     - +0.60%
+     - 0.026%
+     - 0.035
+     - 55, 55, 44, 60
+   * - ff_cold
+     - 50.15
+     - -1.85%
+     - 0.028%
+     - 0
+     - 5, 5, 0, 9
+   * - ff_hot
+     - 50.21
+     - +0.64%
+     - 0.026%
+     - 0.049
+     - 17, 17, 9, 21
+
+While recal is high the replica and reference draw their
+calibration current for 9 of every 1024 cycles, and the sequencer's
+flip-flops are clocked continuously. The background bench measures the
+supply current from one background calibration's start edge to the last
+three idle cycles before recal falls, which holds the calibration and the
+supply's recovery after it, and the idle current over those three cycles,
+and weights them by their share of 1024 cycles:
+21.6 uA on average at tt and
+25.5 uA at 1.98 V
+(2.20 mA during a calibration and
+0.080 uA between calibrations at tt). With
+recal low after ready the core clock is stopped, and only the synchronisers
+and, at a setting change, the gate registers are clocked.
+
+At an update the bank's bits change on one edge of the gate
+clock, each from its own flip-flop through its own driver. A step across a
+binary boundary of the bank, 31 to 32 for example, turns bits 0 to 4 off and
+bit 5 on, and while the bits are skewed the pad sees a resistance that
+belongs to neither code. The spike is the width of that skew, the spread of
+the flip-flops' and drivers' delays. The background bench's 385 ohm step
+forces such a crossing and its row background_glitch holds the time that
+V/I lies more than 5% from its new value within 2 ns. The co-simulated logic
+gives every bit the same bridge delay, behind kit-cell buffers, so the
+crossing is also run once with the logic as its kit-cell netlist in
+transistors at tt
+(``make background-netlist``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Logic view
+     - Corner
+     - Spike (ns)
+     - Farthest V/I (ohm)
+   * - RTL co-simulated behind kit-cell buffers (row background_glitch)
+     - ss_cold, the worst
+     - 1.28
+     - 64.05 (54.08 to 48.31 ohm)
+   * - RTL co-simulated behind kit-cell buffers
+     - tt
+     - 0.38
+     - 58.27 (54.44 to 48.10 ohm)
+   * - kit-cell netlist in transistors
+     - tt
+     - none, out of step
+     - none
+
+With the logic as its kit-cell netlist in transistors the background
+calibration of that run lasts 16 cycles instead of 10: at its eighth core
+edge the step counter goes from 7 to 1 and the search starts again, so the
+update lands at code 31 and does not cross 32. The wake-up calibration
+before it runs correctly, as do the co-simulated RTL and the Icarus run of
+the same netlist. Three attempts (drive-1 clock gates with and without
+ngspice's device bypass, drive-4 gates without it) failed alike; the cause
+is not found, and the item stands in signoff/pending.
 
 Silicon estimate
 ----------------
@@ -422,17 +742,22 @@ heads an element of the drawn five cuts at the technology file's 152 ohm a
 cut, scaled by the kit's poly contact resistance (rcp1) at the corner: 30.4
 ohm a head at tt. The kit's rcp1 is 1.47 times typical at the high resistor
 set and 0.42 times at the low set, before its temperature coefficient, a
-wider spread than the 12.5% that the plan assumed. This is an estimate, not a row. The table gives the
-calibrated code and each setting's error against 65 - n ohm after one
-calibration, from the model bench of the sign-off run of revision 049d29a.
+wider spread than the 12.5% that the plan assumed. This is an estimate, not
+a row. The estimate runs the real becat_ctrl as the judged model does, so
+each setting takes code(n) of the estimate's own calibrated code. The table
+gives that code and each setting's error against 65 - n ohm after one
+calibration, from the model bench of the sign-off run of revision
+bb33ea9.
 
 .. include:: datasheet_silicon.rst
 
-The heads lift the code by two to seven codes. At ss_hot the estimate puts
-it at 62, above 59, so the next revision of the array widens the bank. The
-50 ohm setting stays within 0.7% at every corner; 35 ohm reads +8.1% at
-ss_hot and 65 ohm +8.1% at ff_cold, because the bank's correction is added
-to every setting alike.
+The heads lift the code by two to seven codes, to 62 at ss_hot, above 59, so the next
+revision of the array widens the bank. With code(n) the worst setting reads
++7.52% at
+setting 30, ss_hot, where code(30) is held at 63; the 50 ohm setting stays within
+0.70%. Where the
+estimate's code(n) is held at 0 or 63, the heads' share is not cancelled at
+that setting.
 
 The drawn stack has 0.09 um of diffusion from each gate to its contact row,
 nrd = nrs = 0.045 at W = 2 um. One stack finger with those reads 739 ohm at
@@ -448,7 +773,7 @@ stripes with the switch stacks at the band's edges, main and replica base
 units in one common-centroid group, the replica's bank and leg segments
 interdigitated with their main counterparts, a dummy stripe at each end and
 a substrate ring. It is 175 by 274 um, 0.0480 mm2 (signoff's figure
-becat_array.area_um2 = 48010 in the sign-off run of revision 049d29a), with
+becat_array.area_um2 = 48010 in the sign-off run of revision bb33ea9), with
 0.0258 mm2 of poly. It is clean in DRC (KLayout and Magic) and matches its
 schematic in LVS. The drawn
 wiring is 0.084 ohm at pad, 0.067 ohm at vss, 0.674 ohm at zq and 0.539 ohm
@@ -481,7 +806,7 @@ rail and hvt pfets of 3 um under the vdd rail, 2.6 by 6.9 um, 18.1 um2
 net takes one.
 
 Each is clean in DRC (KLayout and Magic) and matches its schematic in LVS
-in the sign-off run of revision 049d29a. A test on the reference's drawn
+in the sign-off run of revision bb33ea9. A test on the reference's drawn
 geometry and one on the comparator's check the centroids, the dummies, the
 tap strap and the mirrored pairs (``tests/layout``).
 
@@ -498,8 +823,9 @@ tap strap and the mirrored pairs (``tests/layout``).
    becat_driver as drawn (``make layout-picture``).
 
 becat_ctrl is placed and routed by the kit's stock OpenROAD flow on
-sky130hd (``make flow``) as a block of 66.8 by 66.8 um. Synthesis gives
-191 cells, 15 of them flip-flops. The flow took 125 s of wall time and 153 s
+sky130hd (``make flow``) as a block of 117.2 by 117.2 um. Synthesis gives
+780 cells, 84 of them flip-flops. The
+flow took 620 s of wall time and 599 s
 of CPU in the same run.
 
 .. figure:: becat_ctrl.png
@@ -519,7 +845,9 @@ clamp must hold it there. The macro is not fail-safe: with vdd off the upper
 gates are low and an off leg's upper device carries the whole pad voltage.
 
 The termination is calibrated against the external resistor's value and
-tracks temperature only through recalibration, at the next release of pd.
+tracks temperature and supply only through recalibration: at the next
+release of pd, or in the background while recal is high, one update every
+1024 clk cycles (102.4 us at 10 MHz).
 
 Integration notes
 -----------------
@@ -532,13 +860,32 @@ Integration notes
   wiring budget is 0.1 ohm a side).
 - Hold pd high while vdd ramps. The logic's reset is pd; pd must rise after
   power-up so that the synchroniser is cleared.
-- clk may run during power-down: it is stopped at the macro's input.
+- clk may run during power-down: it is stopped at the macro's input. After
+  ready clk must keep running for the legs and bank to follow setting and
+  for background calibration. With recal low only the synchronisers are
+  clocked then, and the gate registers at a setting change.
+- setting is synchronised and may change at any time; legs and bank follow
+  within 0.4 us with clk running, and ready stays high across the change.
+- Hold recal low across traffic that cannot take an update, such as a
+  burst, and whenever the update's spike would matter. An update moves the
+  bank to code(n) of the new code in one step, and a step across a binary
+  boundary of the bank lies more than 5% off for up to
+  1.28 ns. Raise recal between bursts.
+- recal is a level, not a trigger. A pulse shorter than a clk period may
+  not be seen at all, and a pulse that falls before the tenth rising edge
+  after it rose aborts its background calibration with no update.
+- recal is ignored until ready: it neither delays nor aborts the wake-up
+  calibration. If it is already high at ready, a background calibration
+  follows the wake-up at once.
+- pd wins over recal: pd rising resets the logic and turns the legs off,
+  whatever recal does.
 - Read range_error with ready. A missing or shorted resistor gives code 0
   or 63 and range_error; the termination then sits at the end of its range.
 - becat_model (``rtl/becat_model.sv``) simulates the port in a chip's own
-  SystemVerilog bench. It contains the real becat_ctrl, takes vdd, the
-  external resistor and the pad voltage as real inputs, and gives pad_ohm
-  and pad_current. Its parameters come from a file written by
+  SystemVerilog bench. It contains the real becat_ctrl, so it takes recal
+  and follows setting through the synchronisers on clk as the macro does,
+  with the bank at code(n). It takes vdd, the external resistor and the pad
+  voltage as real inputs, and gives pad_ohm and pad_current. Its parameters come from a file written by
   ``benches/model_parameters.py`` (block runs of the leg unit cell, the
   comparator, the reference and the wiring at a corner: the element from leg
   0 of the extracted array), named by the
@@ -549,8 +896,8 @@ Integration notes
 Provenance
 ----------
 
-The figures come from the sign-off run of revision 049d29a: the whole macro
-in ngspice at five corners with the array, drivers, reference and comparator
+The figures come from the sign-off run of revision bb33ea9 unless
+a figure names another run: the whole macro in ngspice at five corners with the array, drivers, reference and comparator
 as their extracted layouts, each drawn block's own configuration, and the
 model bench's own block runs at the same corners. The runs leave out the
 following.
@@ -571,3 +918,11 @@ following.
   kit cells are their SPICE netlists with no layout.
 - The flow times both corners on one parasitic set from the platform's
   nominal extraction rules.
+- The settings and background benches run the whole macro without
+  mismatch samples. The background bench restarts each background
+  calibration by dropping recal for three cycles; the 1024-cycle period,
+  the abort and the start at ready are checked on the model in the logic
+  bench, not in transistors.
+- The co-simulated logic gives every bit the same bridge delay. The update
+  crossing with the logic as its kit-cell netlist in transistors is run at
+  tt alone.

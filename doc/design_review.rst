@@ -113,8 +113,9 @@ bench or test that covers it in this project.
      - minor
      - The model reports every setting.
      - Row model_agreement: the model against the extracted array at all 31
-       settings at the calibrated code, at every corner; the datasheet's
-       table of every setting.
+       settings at code(n) of the calibrated code, at every corner; the
+       datasheet's table of every setting. Row every_setting binds them
+       (finding 29).
    * - 12
      - The drawn array cannot be judged for DRC and LVS under the models
        configuration.
@@ -212,9 +213,12 @@ this project follow.
      - Other settings after one calibration: 65 ohm reads +7.1% at ff_cold
        and 35 ohm +6.4% at ss_hot.
      - minor
-     - None in the circuit; no row binds them.
-     - Row model_agreement prints both views at all 31 settings at every
-       corner, and the datasheet tabulates them.
+     - None in the circuit at first; the bank code scaled to the setting,
+       code(n), came with the modes.
+     - Row every_setting: the settings bench, whole macro after one
+       calibration, settings 0 to 30 within 5% at every corner. Row
+       model_agreement prints both views at all 31 settings at code(n) at
+       every corner, and the datasheet tabulates them.
    * - 23
      - pd falling while clk is high can let the synchroniser count that
        edge, so ready comes one clock early.
@@ -231,7 +235,7 @@ Review of the work beyond the specification
 These findings concern the signed-off revision and the plan's additions:
 the comparator, reference and drivers drawn, the bank code scaled to the
 setting, and background recalibration. Findings 24, 26 and 28 to 30 belong
-to the two modes, which this revision does not build yet.
+to the two modes, which this revision builds.
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +252,12 @@ to the two modes, which this revision does not build yet.
      - serious
      - The bench restarts each background calibration by dropping recal
        for three cycles; the period is checked on the model.
-     - Not built: the background mode and its bench come with the modes.
+     - The background bench, whole macro at every corner, restarts each
+       background calibration by dropping recal for three cycles: 7.5 to
+       11 minutes a corner on one ngspice thread (wall time from the run's
+       file times; the deck prints no CPU time). Row
+       logic_bench checks the 1024-cycle period, start to start, on the
+       model.
    * - 25
      - Contact heads are in neither view. Calibration cancels them where
        the bank has range, not where a setting's code clamps, and they lift
@@ -268,7 +277,15 @@ to the two modes, which this revision does not build yet.
      - serious
      - Every leg and bank gate from a flip-flop, a 385 ohm step across code
        32, row background_glitch, and a run on the kit-cell netlist.
-     - Not built: comes with the background mode.
+     - Built: every leg and bank gate leaves a flip-flop on a gated clock
+       of its own, and setting is synchronised. Row background_glitch: the
+       background bench's 385 ohm step carries the code across 32 at tt,
+       and the bench measures how long V/I lies beyond 5% of its new value,
+       at every corner with the logic co-simulated. The same crossing with
+       the logic as its kit-cell netlist in transistors at tt
+       (``make background-netlist``) runs its background calibration out
+       of step and gives no figure; it stands in signoff/pending after
+       three attempts.
    * - 27
      - The drawn reference's and comparator's rows cannot see their
        layout: a reference drawn upper-then-lower, or a side-by-side input
@@ -287,19 +304,36 @@ to the two modes, which this revision does not build yet.
      - minor
      - The input gate follows pd alone; recal only opens the core clock
        gate.
-     - Not built: comes with the background mode.
+     - Built: recal and setting are synchronised on the input clock, which
+       follows pd alone, and recal opens only the core clock gate. Row
+       logic_bench: recal rising after ready starts a background
+       calibration, recal falling aborts it, recal high at ready and recal
+       before ready (cases "recal rising after wake-up edge N", "recal
+       high before pd falls", "recal falling after background edge N",
+       "recal pulses shorter than a clock" and "background period and
+       tracking, recal held high"). Row
+       powerdown_current: the powerdown bench runs with recal low and with
+       recal high, clk running, and takes the worse.
    * - 29
      - Quantisation at other settings is ±(½ + ½ x 50/(65 - n)) LSB, not
        ±½ LSB.
      - minor
      - Budget corrected.
-     - Not built: the settings bench comes with the scaled code.
+     - Row every_setting: the settings bench steps the whole macro through
+       settings 0 to 30 after one calibration, clk running and recal low,
+       within 5% at every corner; the datasheet gives the quantisation at
+       each setting.
    * - 30
      - Background current is about 21 uA at tt and 24 uA at 1.98 V, plus
        the clocked logic, not 18 uA.
      - minor
      - Budget corrected.
-     - Not built: comes with the background mode.
+     - The background bench prints background.current_ua at every corner:
+       one calibration's ten cycles and the idle cycles with recal high,
+       the calibration's share counted from its start edge to its last
+       three idle cycles, the idle mean for the rest of the 1024: 21.6 uA
+       at tt and 25.5 uA at ff_cold (sign-off run of revision bb33ea9). No
+       row bounds it.
    * - 31
      - The driver limit's reasoning left out the comparator's copy network;
        settling to 0.1 LSB behind a 10 ns edge takes about 31 ns.

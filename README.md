@@ -2,6 +2,8 @@
 
 Becat is a calibrated 50 ohm pull-down on-die termination for a 1.8 V memory and serial port on SKY130. A network of stacked-switch legs gives 65 to 35 ohm in 1 ohm steps, and a 6-bit bank trimmed at every wake-up holds the 50 ohm setting against an external 400 ohm resistor. The trim compares a replica of the 50 ohm setting, at eight times the impedance, with a resistor-string mid-supply reference in a StrongARM comparator, under a 6-bit successive-approximation search in SystemVerilog. In power-down every leg is off.
 
+After one calibration the main bank runs at a code scaled to the setting, code(n) = N + (c - N) x 50 / (65 - n) of the calibrated code c, so that every setting is corrected and not only 50 ohm. With recal high the macro also recalibrates in the background, once every 1024 clock cycles, while the pad stays terminated.
+
 Each leg places its poly resistor on the pad side of two stacked nfet_01v8 switches. The upper gate is held at vdd, so when a leg is off and the pad overshoots, the upper source stops near vdd minus a threshold and no oxide or channel sees more than the supply.
 
 ```
@@ -13,40 +15,47 @@ Each leg places its poly resistor on the pad side of two stacked nfet_01v8 switc
          │          │         (6 bit)   + bank, x8 Z)   │ minus (StrongARM +      │
         vss        vss        vss       vss     reference ───┘  SR latch)        │
                                                (gated string)                    │
-   setting[4:0] ── decoder ── thermometer ── drivers ── lower gates             │
-   clk, pd ─────── sequencer and SAR ── replica trial, main code, enables ◄──────┘
+   setting[4:0] ── synchroniser ── decoder, scaler ── registers ── drivers       │
+   clk, pd, recal ── sequencer and SAR ── replica trial, code(n), enables ◄──────┘
 ```
 
 ## Results
 
-Figures from the sign-off run of revision 049d29a (`.ci/run` on a clean clone: `signoff run` on each of the five configurations in `signoff/`, all SIGNOFF PASS). The leg array, the drivers, the reference and the comparator are simulated as their extracted layouts (Magic, capacitance only), the array with its drawn wiring resistance in series at pad, zq, vss and vss_replica. The wires between blocks stay estimated loads of 15 fF. The logic is co-simulated RTL behind kit-cell buffers, or its kit-cell netlist in transistors for power-down; signoff labels those rows "met on the schematic" because the kit cells have no extracted layout, and it notes no becat_ cell as simulated without its layout. Resistance is V/I at a pad voltage of 0.9 V. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high resistor and capacitor sets) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low sets).
+Figures from the sign-off run of revision bb33ea9 (`.ci/run` on a clean clone: `signoff run` on each of the five configurations in `signoff/`, SIGNOFF PASS on all five). The leg array, the drivers, the reference and the comparator are simulated as their extracted layouts (Magic, capacitance only), the array with its drawn wiring resistance in series at pad, zq, vss and vss_replica. The wires between blocks stay estimated loads of 15 fF. The logic is co-simulated RTL behind kit-cell buffers (calibration, settings and background), or its kit-cell netlist in transistors for power-down; signoff labels those rows "met on the schematic" because the kit cells have no extracted layout, and it notes no becat_ cell as simulated without its layout. Resistance is V/I at a pad voltage of 0.9 V. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high resistor and capacitor sets) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low sets).
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
 | r50_typical | 47.5 to 52.5 ohm | 50.18 ohm | tt | every analog block extracted, whole macro | met |
 | r50_corners | 47.5 to 52.5 ohm | 50.23 ohm | ss_cold | every analog block extracted, whole macro | met |
-| r50_mismatch, 12 samples at 5 corners | 47.5 to 52.5 ohm | 50.53 ohm | ss_hot sample 11 | every analog block extracted, whole macro | met |
-| r50_stretch (3%) | 48.5 to 51.5 ohm | 50.53 ohm | ss_hot sample 11 | every analog block extracted, whole macro | met (stretch) |
+| r50_mismatch, 12 samples at 5 corners | 47.5 to 52.5 ohm | 50.75 ohm | ff_hot sample 1 | every analog block extracted, whole macro | met |
+| r50_stretch (3%) | 48.5 to 51.5 ohm | 50.75 ohm | ff_hot sample 1 | every analog block extracted, whole macro | met (stretch) |
 | array_r50, array alone, ideal decision, 12 samples at 5 corners | 47.5 to 52.5 ohm | 50.56 ohm | ff_hot sample 6 | extracted array | met |
 | small_signal_change, 0.2 to 0.9 V | at most 8% | 0.27% | ss_hot | extracted array and drivers | met |
 | code_final | at most 5 us | 1.20 us | ss_cold | every analog block extracted, logic co-simulated | met |
-| powerdown_current, clk running | at most 2 uA | 0.058 uA | ff_hot | every analog block extracted, logic as kit cells | met |
+| powerdown_current, clk running, recal low and high | at most 2 uA | 0.118 uA | ff_hot, recal high (0.11761 uA low) | every analog block extracted, logic as kit cells | met |
 | calibration_current | at most 5 mA | 1.83 mA | tt | every analog block extracted, whole macro | met |
 | overshoot_stress, 1.62 V | at most 1.98 V | 1.62 V | every corner | extracted array and drivers | met |
-| model_agreement, 31 settings | at most 1.5 ohm | 0.0095 ohm | ff_hot | model against extracted array | met |
-| logic_bench | 0 failures | 0 in 33 cases (9494 checks) | one run | RTL inside the model | met |
+| every_setting, settings 0 to 30 after one calibration | at most 5% | -3.07% | ff_cold, setting 30 | every analog block extracted, whole macro, logic co-simulated | met |
+| background_r50 | 47.5 to 52.5 ohm | 50.23 ohm | ss_cold | every analog block extracted, whole macro, logic co-simulated | met |
+| background_tracking, 432 ohm against 54 ohm | -5 to 5% | -1.85% | ff_cold | every analog block extracted, whole macro, logic co-simulated | met |
+| background_hold | at most 5% | 0.037% | tt | every analog block extracted, whole macro, logic co-simulated | met |
+| background_glitch, update across code 32 | at most 2 ns | 1.28 ns | ss_cold | every analog block extracted, whole macro, logic co-simulated | met |
+| model_agreement, 31 settings at code(n) | at most 1.5 ohm | 0.0093 ohm | ff_hot | model against extracted array | met |
+| logic_bench | 0 failures | 0 in 95 cases (38761 checks) | one run | RTL inside the model | met |
 | logic_reset | 0 unknown outputs | 0 | one run | RTL, kit-cell netlist, model | met |
-| flow_setup_slack, slow and fast, 5% derate | at least 0 ns | 5.92 ns | slow | routed, stock flow | met |
-| flow_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.145 ns | fast | routed, stock flow | met |
+| flow_setup_slack, slow and fast, 5% derate | at least 0 ns | 1.25 ns | slow | routed, stock flow | met |
+| flow_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.112 ns | fast | routed, stock flow | met |
 | flow_violations | 0 | 0 | | routed, stock flow | met |
 | comparator_offset, 12 samples at 5 corners | -4.0 to 4.0 mV | -1.46 mV | ff_hot sample 6 | extracted comparator | met |
 | reference_tap, 12 samples at 5 corners | -0.15 to 0.15% | +0.062% | ff_hot sample 8 | extracted reference | met |
 | driver_edge, 5 corners | at most 10 ns | 3.06 ns | ss_cold | extracted driver into the extracted array | met |
 | DRC (KLayout and Magic), LVS, extraction of becat_array, becat_reference, becat_comparator, becat_driver | clean | clean | | layout | met |
 
-model.error_ohm is 0.0024 ohm at tt, 0.0028 at ss_cold, 0.0055 at ss_hot, 0.0011 at ff_cold and 0.0095 at ff_hot, and the model's code equals the transistors' at every corner. The model takes its element from leg 0 of the extracted array, the view that it is judged on; the revision before took it from the leg schematic and read 0.20, 0.78, 0.11, 0.35 and 0.25 ohm. The model bench also prints a silicon estimate, which is not a row: the element from the leg schematic, whose switches carry xschem's source and drain resistance, and two contact heads of five cuts an element. It puts the calibrated code at 32, 45, 62, 7 and 20 (tt, ss_cold, ss_hot, ff_cold, ff_hot), the 50 ohm setting within 0.7%, and the worst setting at +8.1% (35 ohm at ss_hot and 65 ohm at ff_cold); the ss_hot code is above 59, so the next revision of the array widens the bank (doc/datasheet.rst). The stock flow routes becat_ctrl on sky130hd in 66.8 by 66.8 um, in 125 s of wall time.
+model.error_ohm is 0.0024, 0.0028, 0.0055, 0.0011 and 0.0093 ohm at tt, ss_cold, ss_hot, ff_cold and ff_hot, with the main bank at code(n) of the calibrated code at every setting on both sides (N = 27.5, which the bench reads from becat_ctrl), and the model's code and code(n) equal the transistors' at all five corners. The model takes its element from leg 0 of the extracted array, the view that it is judged on. The model bench also prints a silicon estimate, which is not a row: the element from the leg schematic, whose switches carry xschem's source and drain resistance, and two contact heads of five cuts an element, with the real becat_ctrl, so at code(n) of its own code. It puts the calibrated code at 32, 45, 62, 7 and 20 (tt, ss_cold, ss_hot, ff_cold, ff_hot) and the worst setting at +7.52% at setting 30, ss_hot, where code(30) is held at 63; the ss_hot code, 62, is above 59, so the next revision of the array widens the bank (doc/datasheet.rst). The stock flow routes becat_ctrl on sky130hd in 117.2 by 117.2 um, in 620 s of wall time beside the run's other jobs.
 
-The seven planted faults are each caught in that run: the main base units drawn at the bank unit's length by model_agreement (3.39 ohm at ff_cold, 5 of 5 corners outside), range_error tested on the trial code by logic_bench (71 failures), the upper gates on a code net by overshoot_stress (2.24 V at ss_hot), the pad label on a zq riser by becat_array's LVS, the reference's upper segments drawn side by side by its geometry test ("upper and lower centroids"), the comparator's right-hand dummy left out by its geometry test ("no dummy at the right end"), and the driver's pull-ups drawn as standard-threshold pfets by becat_driver's LVS.
+The settings bench calibrates the whole macro once and steps through settings 0 to 30 with clk running and recal low; every_setting is its worst V/I error against 65 - n ohm at each corner, +0.53% at setting 0 (tt), +0.84% at 6 (ss_cold), +2.28% at 30 (ss_hot), -3.07% at 30 (ff_cold) and +1.01% at 0 (ff_hot). The background bench raises recal after the wake-up calibration and restarts each background calibration by dropping recal for three cycles (the 1024-cycle period is checked on the model in the logic bench); it reads r50 after an update at unchanged conditions, tracks a step of the external resistor to 432 ohm, and measures the spike of an update that carries the code across 32 at tt; with the logic co-simulated the spike is 0.38, 1.28, 0.035, 0 and 0.049 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot. With the logic as its kit-cell netlist in transistors at tt (`make background-netlist`) the background calibration runs out of step, 16 cycles instead of 10, so that view has no figure; the item stands in signoff/pending after three attempts. With recal high the macro draws 21.6 uA on average at tt, one background calibration every 1024 cycles.
+
+The nine planted faults are each caught in that run: the bank update loading the unscaled code by every_setting (8.22% at ff_cold and 6.50% at ss_hot), background calibrations started every 1023 cycles instead of 1024 by logic_bench (92 failures), the main base units drawn at the bank unit's length by model_agreement (2.94 ohm at ff_cold, 1.88 to 2.94 ohm at the five corners, all outside), range_error tested on the trial code by logic_bench (73 failures), the upper gates on a code net by overshoot_stress (2.24 V at ss_hot), the pad label on a zq riser by becat_array's LVS, the reference's upper segments drawn side by side by its geometry test ("upper and lower centroids"), the comparator's right-hand dummy left out by its geometry test ("no dummy at the right end"), and the driver's pull-ups drawn as standard-threshold pfets by becat_driver's LVS.
 
 The drawn array is 175 by 274 um, 0.0480 mm2 (signoff's figure becat_array.area_um2 = 48010), of which 0.0258 mm2 is poly. Its wiring, computed by the layout script from the drawn metal and cuts, is 0.084 ohm at pad, 0.067 ohm at vss, 0.674 ohm at zq and 0.539 ohm at vss_replica. becat_reference is 9697 um2, becat_comparator 2638 um2 and becat_driver 18.1 um2 (signoff's area figures).
 
@@ -54,11 +63,11 @@ The calibration bench found these codes (nominal 27 of 63 at tt) and printed the
 
 | Corner | Code | Search trace | r50 (ohm) | Code final (us) | Calibration current (mA) | Codes over 12 samples | r50 over 12 samples (ohm) |
 |---|---|---|---|---|---|---|---|
-| tt | 27 | 32 16 24 28 26 27 | 50.18 | 1.10 | 1.83 | 27 to 28 | 49.77 to 50.26 |
-| ss_cold | 38 | 32 48 40 36 38 39 38 | 50.23 | 1.20 | 1.62 | 38 to 39 | 49.83 to 50.40 |
-| ss_hot | 55 | 32 48 56 52 54 55 | 50.16 | 1.10 | 1.56 | 54 to 56 | 49.79 to 50.53 |
-| ff_cold | 5 | 32 16 8 4 6 5 | 50.15 | 1.10 | 2.15 | 5 to 6 | 49.67 to 50.32 |
-| ff_hot | 17 | 32 16 24 20 18 17 | 50.21 | 1.10 | 2.09 | 17 to 18 | 49.73 to 50.30 |
+| tt | 27 | 32 16 24 28 26 27 | 50.18 | 1.10 | 1.83 | 26 to 27 | 50.08 to 50.70 |
+| ss_cold | 38 | 32 48 40 36 38 39 38 | 50.23 | 1.20 | 1.62 | 38 to 39 | 49.70 to 50.29 |
+| ss_hot | 55 | 32 48 56 52 54 55 | 50.16 | 1.10 | 1.56 | 54 to 56 | 49.72 to 50.57 |
+| ff_cold | 5 | 32 16 8 4 6 5 | 50.15 | 1.10 | 2.15 | 4 to 5 | 50.01 to 50.73 |
+| ff_hot | 17 | 32 16 24 20 18 17 | 50.21 | 1.10 | 2.09 | 16 to 17 | 50.10 to 50.75 |
 
 The replica bank's bits, run as a block on the schematic at ss_cold (`make replica-bit-weights`), weigh 1, 1.962, 3.924, 7.749, 15.50 and 30.98 times bit 0. Against the main bank's bits over 8, bits 0 to 2 read 3.2, 1.3 and 1.3% strong, because their single and double fingers cannot take the ideal 3/8, 3/4 and 3/2; bits 3 to 5 agree within 0.02%.
 
@@ -73,9 +82,11 @@ make calibration   # wake-up calibration at typical: prints the code, its search
 make check         # builds everything, runs the unit tests, then signoff run on each configuration
 ```
 
-The project needs the tool `signoff`, which is the project's sign-off: `make check` runs `signoff run` on every configuration in `signoff/`. Its last line is the verdict, and only SIGNOFF PASS is signed off. This revision ends SIGNOFF PASS on all five configurations. Anything not met or not built would be listed in `signoff/pending`, which CI prints; it is empty.
+The project needs the tool `signoff`, which is the project's sign-off: `make check` runs `signoff run` on every configuration in `signoff/`. Its last line is the verdict, and only SIGNOFF PASS is signed off. This revision ends SIGNOFF PASS on all five. Anything not met or not built is listed in `signoff/pending`, which CI prints; it holds the drawn macro's rows, which come with its layout, and the update crossing on the kit-cell netlist in transistors, which runs out of step. On a clean clone on an eight-core machine, `.ci/run` took 3313 s of wall time and 312 minutes of CPU (user 305.8 and system 5.8).
 
-Other targets: `make layout` (draws becat_array, prints its area and writes its wiring include), `make layout-extract` (LVS match and extracted netlist through `signoff extract`), `make layout-reference`, `make layout-comparator`, `make layout-driver` (draw the other blocks) and their `-extract` forms (`make layout-reference-extract` and so on), `make layout-picture` (the pictures of the four drawn blocks in doc/, with `PYTHON_EXE` set to a Python that has KLayout's module), `make replica-bit-weights` (the replica bank's bit weights, `REPLICA_CORNER=tt` for another corner than ss_cold), `make crossings` (each block's shortest bench at the six crossings, outside CI), `make comparator-offset` (input-referred offset and decision time in both input orders, `COMPARATOR_CORNER=ss_cold` for another corner), `make reference-bench`, `make driver-bench` (and their `-corners` forms), `make ctrl-test` (the logic on the RTL and on its kit-cell netlist in Icarus), `make model` (the model bench at one corner, `MODEL_CORNER=ss_hot` for another than tt), `make model-parameters` (the model's parameter files alone), `make stack-finger-tt` (one switch finger with the extracted, drawn and schematic source and drain resistance, also at the other corners), `make logic` (the reset test and the logic bench), `make flow` (becat_ctrl through the stock OpenROAD flow), `make flow-picture` (doc/becat_ctrl.png), `make datasheet-plots` (the datasheet's plots, its table of every setting and its silicon estimate, from the last whole run; needs matplotlib). `make lock` refreshes the committed copies of the locked limits from the shared lock beside the project; it is not part of the build, so signoff's lock check compares what is committed. The tools are ngspice 45 with its d_cosim link to Icarus Verilog, xschem, Yosys, Magic, Netgen, KLayout, OpenROAD with the stock OpenROAD-flow-scripts under `/opt/orfs/flow` (`ORFS_FLOW` for another place), Python 3 and the SKY130 kit under `PDK_ROOT`.
+One bench runs alone at one corner with `signoff sim signoff/becat.toml BENCH --corner tt --samples 0`, for example the settings and background benches (`settings`, `background`). The update crossing with the logic as its kit-cell netlist in transistors runs with `make background-netlist`.
+
+Other targets: `make layout` (draws becat_array, prints its area and writes its wiring include), `make layout-extract` (LVS match and extracted netlist through `signoff extract`), `make layout-reference`, `make layout-comparator`, `make layout-driver` (draw the other blocks) and their `-extract` forms (`make layout-reference-extract` and so on), `make layout-picture` (the pictures of the four drawn blocks in doc/, with `PYTHON_EXE` set to a Python that has KLayout's module), `make replica-bit-weights` (the replica bank's bit weights, `REPLICA_CORNER=tt` for another corner than ss_cold), `make crossings` (each block's shortest bench at the six crossings, outside CI), `make comparator-offset` (input-referred offset and decision time in both input orders, `COMPARATOR_CORNER=ss_cold` for another corner), `make reference-bench`, `make driver-bench` (and their `-corners` forms), `make ctrl-test` (the logic on the RTL and on its kit-cell netlist in Icarus), `make model` (the model bench at one corner, every setting at code(n) of the calibrated code on the model and the extracted array, `MODEL_CORNER=ss_hot` for another than tt), `make model-parameters` (the model's parameter files alone), `make stack-finger-tt` (one switch finger with the extracted, drawn and schematic source and drain resistance, also at the other corners), `make logic` (the reset test and the logic bench), `make flow` (becat_ctrl through the stock OpenROAD flow), `make flow-picture` (doc/becat_ctrl.png), `make datasheet-plots` (the datasheet's plots, its table of every setting and its silicon estimate, from the last whole run; needs matplotlib, which `python3 -m pip install matplotlib` installs). `make lock` refreshes the committed copies of the locked limits from the shared lock beside the project; it is not part of the build, so signoff's lock check compares what is committed. The tools are ngspice 45 with its d_cosim link to Icarus Verilog, xschem, Yosys, Magic, Netgen, KLayout, OpenROAD with the stock OpenROAD-flow-scripts under `/opt/orfs/flow` (`ORFS_FLOW` for another place), Python 3 and the SKY130 kit under `PDK_ROOT`.
 
 ## Ports
 
@@ -84,12 +95,13 @@ Other targets: `make layout` (draws becat_array, prints its area and writes its 
 | pad | analog | termination node |
 | zq | analog | replica node, external 400 ohm 0.1% to vdd |
 | vdd, vss | supply | 1.8 V nominal, 1.62 to 1.98 V |
-| clk | input | 10 MHz calibration clock, may run during power-down |
-| pd | input | high: legs, reference and comparator off, logic reset |
-| setting[4:0] | input | 0 is 65 ohm, 15 is 50 ohm, 30 is 35 ohm; 31 is taken as 30 |
-| ready | output | calibration done, legs follow setting |
-| code[5:0] | output | the search register: each trial during calibration, then the calibrated bank code |
-| range_error | output | the search ended at code 0 or 63 (external resistor missing, shorted or off-value), held until the next pd |
+| clk | input | 10 MHz clock for the wake-up calibration, setting changes and background calibration, may run during power-down |
+| pd | input | high: legs, reference and comparator off, logic reset, whatever recal does |
+| recal | input | after ready, high: a background calibration at once, then one every 1024 clk cycles; low: none, and the sequencer's clock stops; synchronised, ignored until ready |
+| setting[4:0] | input | 0 is 65 ohm, 15 is 50 ohm, 30 is 35 ohm; 31 is taken as 30; synchronised, legs and bank follow a change within 0.4 us with clk running |
+| ready | output | wake-up calibration done, legs and bank follow setting |
+| code[5:0] | output | the search register during the wake-up search, then the calibrated code c; the bank runs at code(n) of c |
+| range_error | output | the last completed search ended at code 0 or 63 (external resistor missing, shorted or off-value); set at the load and at each background update, cleared by pd |
 
 ## Blocks
 
@@ -101,11 +113,11 @@ Other targets: `make layout` (draws becat_array, prints its area and writes its 
 | becat_comparator | `xschem/becat_comparator.sch`, drawn by `layout/becat_comparator.tcl` | StrongARM latch with a 64 um2 input pair (8 fingers of 8/1 a side, one common-centroid group with a dummy at each end), NAND SR latch behind two inverters a side, zq through 2.3 kohm and a MIM that copy the tap's source network; the sides mirrored about one axis |
 | becat_array | `spice/becat_array.spice`, drawn by `layout/becat_array.tcl` | base leg of 16 units, half-LSB element of 4 segments, 30 thermometer legs R = (65-n)(64-n) (leg 29 as two elements), main bank of 4-LSB units (bit 1 as 2 and bit 0 as 4 in series), replica at 8 times the impedance: base as 6 strings of 3 base units, 4 leg elements of 2 segments, bank bits of 4, 8, 16 and 32 bank units in series; the replica's sources on vss_replica |
 | becat_network | `spice/becat_network.spice` | the array with a driver on every gate net and the drawn wiring resistance (`build/layout/becat_array_wiring.spice`, written by the layout script) at pad, zq, vss and vss_replica, where vss_replica joins vss |
-| becat_ctrl | `rtl/becat_ctrl.sv` | input clock gate that opens on the first rising clk edge after pd falls, pd reset synchroniser, wake-up sequencer, 6-bit SAR (trial on the rising edge, decision on the falling edge), range_error, setting decoder |
+| becat_ctrl | `rtl/becat_ctrl.sv` | input clock gate that opens on the first rising clk edge after pd falls, pd reset synchroniser, recal and setting synchronisers, wake-up and background sequencer on a gated core clock, 6-bit SAR (trial on the rising edge, decision on the falling edge), range_error, setting decoder, bank code scaled to the setting (becat_code_scaler, N = 27.5), every leg and bank gate from a flip-flop on a gated clock of its own |
 | becat | `spice/becat.spice` | the assembly |
-| becat_model | `rtl/becat_model.sv` | real-number model: the real becat_ctrl around the array's, replica's and comparator's element equations, with the array's composition typed from the design and its parameters from block runs |
+| becat_model | `rtl/becat_model.sv` | real-number model: the real becat_ctrl (recal, synchronised setting, code(n)) around the array's, replica's and comparator's element equations, with the array's composition typed from the design and its parameters from block runs |
 
-The calibration bench co-simulates `becat_ctrl` in Icarus through ngspice's d_cosim (`spice/becat_ctrl_cosim.spice`, kit-cell buffers on every bridge). The power-down bench simulates the logic as its Yosys netlist of sky130_fd_sc_hd cells in transistors (`build/synth/becat_ctrl.spice`, written by `scripts/verilog_to_spice.py`).
+The calibration, settings and background benches co-simulate `becat_ctrl` in Icarus through ngspice's d_cosim (`spice/becat_ctrl_cosim.spice`, kit-cell buffers on every bridge). The power-down bench simulates the logic as its Yosys netlist of sky130_fd_sc_hd cells in transistors (`build/synth/becat_ctrl.spice`, written by `scripts/verilog_to_spice.py`).
 
 becat_array is drawn by one Magic Tcl script as a single band of 2 um poly stripes: each column holds segments from its lower and its upper edge, each element's switch stack sits at the edge by its last segment, main and replica base units share one common-centroid group, and the replica's bank and leg segments are interdigitated with their main counterparts. A dummy stripe tied to vss ends the band at each side, and a substrate ring on vss surrounds it. Pad and vss run on metal4 and metal5 plates over the array, zq and vss_replica on their own strips. The script reads only the segment lengths from `spice/becat_array.spice`, writes `build/layout/becat_array.gds` (never committed) and the wiring include, and labels every stack's drain and middle net in the top cell so that the benches can probe them on the extracted netlist. The base and bank segments each have one length in both networks, the replica's leg segments one length, and no segment is under 50 um (a test reads the extracted netlist).
 
@@ -117,7 +129,7 @@ The reference, comparator and driver are drawn by one short Magic Tcl script eac
 
 | Configuration | Kind | Content |
 |---|---|---|
-| `signoff/becat.toml` | models | every row of the macro, with becat_array, becat_driver, becat_reference and becat_comparator as their extracted layouts, the model, logic and flow benches; planted faults: the array's upper gates on a code net (`tests/faults/upper_gate_from_code.patch`, caught by overshoot_stress), the main base units drawn at the bank unit's length (`tests/faults/main_base_at_bank_length.patch`, caught by model_agreement), range_error tested on the trial code (`tests/faults/range_error_on_trial_code.patch`, caught by logic_bench) |
+| `signoff/becat.toml` | models | every row of the macro, with becat_array, becat_driver, becat_reference and becat_comparator as their extracted layouts, the settings, background, model, logic and flow benches; planted faults: the array's upper gates on a code net (`tests/faults/upper_gate_from_code.patch`, caught by overshoot_stress), the main base units drawn at the bank unit's length (`tests/faults/main_base_at_bank_length.patch`, caught by model_agreement), range_error tested on the trial code (`tests/faults/range_error_on_trial_code.patch`, caught by logic_bench) |
 | `signoff/becat_array.toml` | analog | DRC, LVS and extraction of becat_array, and array_r50; planted fault: the pad label on a zq riser (`tests/faults/pad_label_on_zq.patch`, caught by LVS) |
 | `signoff/becat_reference.toml` | analog | DRC, LVS and extraction of becat_reference, and reference_tap (`benches/reference_tap.sp`, the tap loaded by the comparator's minus input); planted fault: the upper segments drawn side by side (`tests/faults/reference_halves_apart.patch`, caught by the geometry test) |
 | `signoff/becat_comparator.toml` | analog | DRC, LVS and extraction of becat_comparator, and comparator_offset (`benches/comparator.sp`, plus fed from zq's source and minus from the reference's Thevenin source, clocked as in the macro); planted fault: the right-hand dummy of the pair left out (`tests/faults/comparator_right_dummy_left_out.patch`, caught by the geometry test) |
@@ -125,4 +137,4 @@ The reference, comparator and driver are drawn by one short Magic Tcl script eac
 
 ## Documents
 
-`doc/datasheet.rst` is the datasheet: ports, operating conditions, every row with its worst figure, the calibration sequence, the resistance at every setting at each corner, the layout and the limits of use. `doc/design_review.rst` lists the review's findings with the row, bench or test that covers each, and what is not covered yet. `doc/failures.rst` keeps each design failure met so far, with its cause and fix. `doc/crossings.rst` holds every figure of the crossing runs.
+`doc/datasheet.rst` is the datasheet: ports, operating conditions, every row with its worst figure, the calibration sequence with its background sequence, the two modes (every setting at code(n) after one calibration, and background recalibration with its current and update spike), the resistance at every setting at each corner, the layout, the limits of use and the integration notes. `doc/design_review.rst` lists the review's findings with the row, bench or test that covers each, and what is not covered yet. `doc/failures.rst` keeps each design failure met so far, with its cause and fix. `doc/crossings.rst` holds every figure of the crossing runs.
