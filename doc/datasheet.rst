@@ -174,11 +174,11 @@ resistance in series. The wires between blocks are estimates (15 fF a gate
 net and on tap, decision, compare and the reference's enable). The logic is
 RTL co-simulated in Icarus behind kit-cell buffers (calibration, settings
 and background), its kit-cell netlist in transistors (power-down) or RTL
-inside the model (logic rows); signoff labels the rows that simulate these kit cells "met on the
-schematic", because the kit cells have no extracted layout. Resistance is V/I at a
-pad voltage of 0.9 V. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot
-(1.62 V, -40 and 85 C, the kit's high resistor and capacitor sets) and
-ff_cold and ff_hot (1.98 V,
+inside the model (logic rows); signoff labels the rows that simulate these
+kit cells "met on the schematic", because the kit cells have no extracted
+layout. Resistance is V/I at a pad voltage of 0.9 V. The corners are tt
+(1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, the kit's high
+resistor and capacitor sets) and ff_cold and ff_hot (1.98 V,
 -40 and 85 C, the low sets). Mismatch runs take 12 fixed-seed samples at each
 corner.
 
@@ -284,8 +284,7 @@ corner.
      - model against extracted array
    * - failures of the self-checking bench around the model (logic_bench)
      - 0
-     - 0 in 95 cases, 38761
-       checks
+     - 0 in 95 cases, 38761 checks
      - one run, model parameters at tt
      - RTL in the model
    * - outputs unknown after reset (logic_reset)
@@ -504,8 +503,9 @@ with no update: the bank, code and range_error keep their values, and the
 reference and replica turn off. The core clock then stops. The first
 background calibration after recal rises therefore completes only if recal
 stays high until after the tenth rising edge after the rise. recal rising
-again starts a new one on the third rising edge, whatever the count. pd rising at any step resets
-everything at once and turns the legs off, whatever recal does.
+again starts a new one on the third rising edge, whatever the count. pd
+rising at any step resets everything at once and turns the legs off,
+whatever recal does.
 
 .. figure:: code_search.png
 
@@ -592,11 +592,10 @@ The table below gives V/I at a pad voltage of 0.9 V at each corner after
 that corner's calibration, with the main bank at code(n) of the calibrated
 code, from the model and from the transistors (extracted array with its
 drawn wiring, each at code(n) of its own calibrated code), as printed by the
-model bench of the sign-off run of revision bb33ea9. The code(n)
-column is the bank code at each setting; where the model's differs from the
+model bench of the sign-off run of revision bb33ea9. The code(n) column is
+the bank code at each setting; where the model's differs from the
 transistors' it gives both. In that run the model and the transistors agree
-on the code and on code(n) at
-all five corners.
+on the code and on code(n) at all five corners.
 
 .. include:: datasheet_settings.rst
 
@@ -680,13 +679,11 @@ flip-flops are clocked continuously. The background bench measures the
 supply current from one background calibration's start edge to the last
 three idle cycles before recal falls, which holds the calibration and the
 supply's recovery after it, and the idle current over those three cycles,
-and weights them by their share of 1024 cycles:
-21.6 uA on average at tt and
-25.5 uA at 1.98 V
-(2.20 mA during a calibration and
-0.080 uA between calibrations at tt). With
-recal low after ready the core clock is stopped, and only the synchronisers
-and, at a setting change, the gate registers are clocked.
+and weights them by their share of 1024 cycles: 21.6 uA on average at tt
+and 25.5 uA at 1.98 V (2.20 mA during a calibration and 0.080 uA between
+calibrations at tt). With recal low after ready the core clock is stopped,
+and only the synchronisers and, at a setting change, the gate registers are
+clocked.
 
 At an update the bank's bits change on one edge of the gate
 clock, each from its own flip-flop through its own driver. A step across a
@@ -698,8 +695,7 @@ forces such a crossing and its row background_glitch holds the time that
 V/I lies more than 5% from its new value within 2 ns. The co-simulated logic
 gives every bit the same bridge delay, behind kit-cell buffers, so the
 crossing is also run once with the logic as its kit-cell netlist in
-transistors at tt
-(``make background-netlist``):
+transistors at tt (``make background-netlist``):
 
 .. list-table::
    :header-rows: 1
@@ -746,18 +742,15 @@ wider spread than the 12.5% that the plan assumed. This is an estimate, not
 a row. The estimate runs the real becat_ctrl as the judged model does, so
 each setting takes code(n) of the estimate's own calibrated code. The table
 gives that code and each setting's error against 65 - n ohm after one
-calibration, from the model bench of the sign-off run of revision
-bb33ea9.
+calibration, from the model bench of the sign-off run of revision bb33ea9.
 
 .. include:: datasheet_silicon.rst
 
-The heads lift the code by two to seven codes, to 62 at ss_hot, above 59, so the next
-revision of the array widens the bank. With code(n) the worst setting reads
-+7.52% at
-setting 30, ss_hot, where code(30) is held at 63; the 50 ohm setting stays within
-0.70%. Where the
-estimate's code(n) is held at 0 or 63, the heads' share is not cancelled at
-that setting.
+The heads lift the code by two to seven codes, to 62 at ss_hot, above 59,
+so the next revision of the array widens the bank. With code(n) the worst
+setting reads +7.52% at setting 30, ss_hot, where code(30) is held at 63;
+the 50 ohm setting stays within 0.70%. Where the estimate's code(n) is held
+at 0 or 63, the heads' share is not cancelled at that setting.
 
 The drawn stack has 0.09 um of diffusion from each gate to its contact row,
 nrd = nrs = 0.045 at W = 2 um. One stack finger with those reads 739 ohm at
@@ -824,9 +817,8 @@ tap strap and the mirrored pairs (``tests/layout``).
 
 becat_ctrl is placed and routed by the kit's stock OpenROAD flow on
 sky130hd (``make flow``) as a block of 117.2 by 117.2 um. Synthesis gives
-780 cells, 84 of them flip-flops. The
-flow took 620 s of wall time and 599 s
-of CPU in the same run.
+780 cells, 84 of them flip-flops. The flow took 620 s of wall time and
+599 s of CPU in the same run, beside its other jobs.
 
 .. figure:: becat_ctrl.png
 
@@ -869,8 +861,8 @@ Integration notes
 - Hold recal low across traffic that cannot take an update, such as a
   burst, and whenever the update's spike would matter. An update moves the
   bank to code(n) of the new code in one step, and a step across a binary
-  boundary of the bank lies more than 5% off for up to
-  1.28 ns. Raise recal between bursts.
+  boundary of the bank lies more than 5% off for up to 1.28 ns. Raise
+  recal between bursts.
 - recal is a level, not a trigger. A pulse shorter than a clk period may
   not be seen at all, and a pulse that falls before the tenth rising edge
   after it rose aborts its background calibration with no update.
@@ -885,8 +877,8 @@ Integration notes
   SystemVerilog bench. It contains the real becat_ctrl, so it takes recal
   and follows setting through the synchronisers on clk as the macro does,
   with the bank at code(n). It takes vdd, the external resistor and the pad
-  voltage as real inputs, and gives pad_ohm and pad_current. Its parameters come from a file written by
-  ``benches/model_parameters.py`` (block runs of the leg unit cell, the
+  voltage as real inputs, and gives pad_ohm and pad_current. Its parameters
+  come from a file written by ``benches/model_parameters.py`` (block runs of the leg unit cell, the
   comparator, the reference and the wiring at a corner: the element from leg
   0 of the extracted array), named by the
   plusarg ``+becat_parameters=FILE``. The file from the extracted array
@@ -896,9 +888,9 @@ Integration notes
 Provenance
 ----------
 
-The figures come from the sign-off run of revision bb33ea9 unless
-a figure names another run: the whole macro in ngspice at five corners with the array, drivers, reference and comparator
-as their extracted layouts, each drawn block's own configuration, and the
+The figures come from the sign-off run of revision bb33ea9 unless a figure
+names another run: the whole macro in ngspice at five corners with the
+array, drivers, reference and comparator as their extracted layouts, each drawn block's own configuration, and the
 model bench's own block runs at the same corners. The runs leave out the
 following.
 

@@ -129,7 +129,7 @@ The reference, comparator and driver are drawn by one short Magic Tcl script eac
 
 | Configuration | Kind | Content |
 |---|---|---|
-| `signoff/becat.toml` | models | every row of the macro, with becat_array, becat_driver, becat_reference and becat_comparator as their extracted layouts, the settings, background, model, logic and flow benches; planted faults: the array's upper gates on a code net (`tests/faults/upper_gate_from_code.patch`, caught by overshoot_stress), the main base units drawn at the bank unit's length (`tests/faults/main_base_at_bank_length.patch`, caught by model_agreement), range_error tested on the trial code (`tests/faults/range_error_on_trial_code.patch`, caught by logic_bench) |
+| `signoff/becat.toml` | models | every row of the macro, with becat_array, becat_driver, becat_reference and becat_comparator as their extracted layouts, the settings, background, model, logic and flow benches; planted faults: the array's upper gates on a code net (`tests/faults/upper_gate_from_code.patch`, caught by overshoot_stress), the main base units drawn at the bank unit's length (`tests/faults/main_base_at_bank_length.patch`, caught by model_agreement), range_error tested on the trial code (`tests/faults/range_error_on_trial_code.patch`, caught by logic_bench), the bank update loading the unscaled code (`tests/faults/update_loads_unscaled_code.patch`, caught by every_setting), background calibrations started every 1023 cycles (`tests/faults/background_period_1023.patch`, caught by logic_bench) |
 | `signoff/becat_array.toml` | analog | DRC, LVS and extraction of becat_array, and array_r50; planted fault: the pad label on a zq riser (`tests/faults/pad_label_on_zq.patch`, caught by LVS) |
 | `signoff/becat_reference.toml` | analog | DRC, LVS and extraction of becat_reference, and reference_tap (`benches/reference_tap.sp`, the tap loaded by the comparator's minus input); planted fault: the upper segments drawn side by side (`tests/faults/reference_halves_apart.patch`, caught by the geometry test) |
 | `signoff/becat_comparator.toml` | analog | DRC, LVS and extraction of becat_comparator, and comparator_offset (`benches/comparator.sp`, plus fed from zq's source and minus from the reference's Thevenin source, clocked as in the macro); planted fault: the right-hand dummy of the pair left out (`tests/faults/comparator_right_dummy_left_out.patch`, caught by the geometry test) |
