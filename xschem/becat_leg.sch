@@ -6,9 +6,9 @@ S {}
 E {}
 T {poly on the pad side, so an off leg
 passes overshoot to the upper drain only} 40 -260 0 0 0.2 0.2 {}
-T {W = 2 um poly and 2 um fingers everywhere:
-one width bias and one switch bin
-between main network and replica} 40 -200 0 0 0.2 0.2 {}
+T {2 um fingers everywhere, one switch bin;
+poly 2 um, the banks' own 2.5 um, one
+width bias between main network and replica} 40 -200 0 0 0.2 0.2 {}
 T {upper gate at vdd: source stops near
 vdd - Vt when the pad overshoots} 60 -50 0 0 0.2 0.2 {}
 T {lower device takes the code;
@@ -28,7 +28,7 @@ N 0 0 40 0 {lab=vss}
 N 0 100 40 100 {lab=vss}
 N -60 100 -20 100 {lab=gate}
 C {sky130_fd_pr/res_generic_po.sym} 0 -100 0 0 {name=R1
-W=2
+W=width
 L=length
 model=res_generic_po
 spiceprefix=X

@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname length=@length fingers=@fingers"
-template="name=x1 length=58 fingers=12"
+format="@name @pinlist @symname length=@length fingers=@fingers width=@width"
+template="name=x1 length=58 fingers=12 width=2"
 }
 V {}
 S {}
@@ -28,4 +28,4 @@ T {source} 5 55 0 0 0.15 0.15 {}
 T {vss} 35 22 0 1 0.15 0.15 {}
 T {@symname} -35 -10 0 0 0.2 0.2 {}
 T {@name} 45 -60 0 0 0.2 0.2 {}
-T {L=@length nf=@fingers} -35 60 0 0 0.15 0.15 {}
+T {W=@width L=@length nf=@fingers} -35 60 0 0 0.15 0.15 {}
