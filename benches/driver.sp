@@ -23,31 +23,31 @@ xbank bank_input bank_output bank_supply 0 becat_driver
 * bit of 8 units, the heaviest gate net on one driver; pad at 0.9 V
 vlegs legs 0 {vdd}
 vpad pad 0 0.9
-xbase1 pad base_output legs 0 0 becat_leg length=58.46 fingers=12
-xbase2 pad base_output legs 0 0 becat_leg length=58.46 fingers=12
-xbase3 pad base_output legs 0 0 becat_leg length=58.46 fingers=12
-xbase4 pad base_output legs 0 0 becat_leg length=58.46 fingers=12
-xbase5 pad base_output legs 0 0 becat_leg length=58.46 fingers=12
-xbase6 pad base_output legs 0 0 becat_leg length=58.46 fingers=12
-xbase7 pad base_output legs 0 0 becat_leg length=58.46 fingers=12
-xbase8 pad base_output legs 0 0 becat_leg length=58.46 fingers=12
-xbase9 pad base_output legs 0 0 becat_leg length=58.46 fingers=12
-xbase10 pad base_output legs 0 0 becat_leg length=58.46 fingers=12
-xbase11 pad base_output legs 0 0 becat_leg length=58.46 fingers=12
-xbase12 pad base_output legs 0 0 becat_leg length=58.46 fingers=12
-xbase13 pad base_output legs 0 0 becat_leg length=58.46 fingers=12
-xbase14 pad base_output legs 0 0 becat_leg length=58.46 fingers=12
-xbase15 pad base_output legs 0 0 becat_leg length=58.46 fingers=12
-xbase16 pad base_output legs 0 0 becat_leg length=58.46 fingers=12
-xhalf pad base_output legs 0 0 becat_leg length=112.16 fingers=2
-xbank1 pad bank_output legs 0 0 becat_leg length=55.27 fingers=12
-xbank2 pad bank_output legs 0 0 becat_leg length=55.27 fingers=12
-xbank3 pad bank_output legs 0 0 becat_leg length=55.27 fingers=12
-xbank4 pad bank_output legs 0 0 becat_leg length=55.27 fingers=12
-xbank5 pad bank_output legs 0 0 becat_leg length=55.27 fingers=12
-xbank6 pad bank_output legs 0 0 becat_leg length=55.27 fingers=12
-xbank7 pad bank_output legs 0 0 becat_leg length=55.27 fingers=12
-xbank8 pad bank_output legs 0 0 becat_leg length=55.27 fingers=12
+xbase1 pad base_output legs 0 0 becat_leg length=72.78 fingers=9
+xbase2 pad base_output legs 0 0 becat_leg length=72.78 fingers=9
+xbase3 pad base_output legs 0 0 becat_leg length=72.78 fingers=9
+xbase4 pad base_output legs 0 0 becat_leg length=72.78 fingers=9
+xbase5 pad base_output legs 0 0 becat_leg length=72.78 fingers=9
+xbase6 pad base_output legs 0 0 becat_leg length=72.78 fingers=9
+xbase7 pad base_output legs 0 0 becat_leg length=72.78 fingers=9
+xbase8 pad base_output legs 0 0 becat_leg length=72.78 fingers=9
+xbase9 pad base_output legs 0 0 becat_leg length=72.78 fingers=9
+xbase10 pad base_output legs 0 0 becat_leg length=72.78 fingers=9
+xbase11 pad base_output legs 0 0 becat_leg length=72.78 fingers=9
+xbase12 pad base_output legs 0 0 becat_leg length=72.78 fingers=9
+xbase13 pad base_output legs 0 0 becat_leg length=72.78 fingers=9
+xbase14 pad base_output legs 0 0 becat_leg length=72.78 fingers=9
+xbase15 pad base_output legs 0 0 becat_leg length=72.78 fingers=9
+xbase16 pad base_output legs 0 0 becat_leg length=72.78 fingers=9
+xhalf pad base_output legs 0 0 becat_leg length=81.19 fingers=2
+xbank1 pad bank_output legs 0 0 becat_leg length=51.02 fingers=16 width=2.5
+xbank2 pad bank_output legs 0 0 becat_leg length=51.02 fingers=16 width=2.5
+xbank3 pad bank_output legs 0 0 becat_leg length=51.02 fingers=16 width=2.5
+xbank4 pad bank_output legs 0 0 becat_leg length=51.02 fingers=16 width=2.5
+xbank5 pad bank_output legs 0 0 becat_leg length=51.02 fingers=16 width=2.5
+xbank6 pad bank_output legs 0 0 becat_leg length=51.02 fingers=16 width=2.5
+xbank7 pad bank_output legs 0 0 becat_leg length=51.02 fingers=16 width=2.5
+xbank8 pad bank_output legs 0 0 becat_leg length=51.02 fingers=16 width=2.5
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 becat_driver edge: 10 to 90% output edges into the heaviest gate nets of the extracted array
-.include $ROOT/build/extracted/becat_array.spice
+.include $ROOT/build/extracted/becat_array_merged.spice
 
 * stimulus: kit buffers from {vdd}; base high from 10 to 30 ns, bank5 from 50 to 70 ns
 vlogic logic 0 {vdd}
@@ -15,9 +15,9 @@ xdrive_base_1 base_input base supply 0 becat_driver
 xdrive_bank5 bank_input bank5 supply 0 becat_driver
 
 * load: the extracted array, pad at 0.9 V, zq at mid-supply, other gates off.
-* switch gates per net: base 194 on two drivers (97 each), bank5 96 on
-* one, the heaviest; base carries 125 fF of its own wiring, bank5 89 fF, so
-* both are driven and the slower edge counts
+* switch gates per net: bank5 128 on one driver, the heaviest; base 146
+* on two (73 each) with the longer wiring, so both are driven and the
+* slower edge counts
 vpad pad 0 0.9
 vzq zq 0 {vdd / 2}
 xarray pad zq base 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0

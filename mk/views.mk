@@ -8,3 +8,11 @@ build: build/schematic/becat_array.spice build/layout/becat_array.gds
 
 # the segment-length test reads the extracted array
 test: build/extracted/becat_array.spice
+
+# the extracted array with each element's parallel fingers as one kit
+# device: the macro's benches run it about 2.7 times faster, with the same
+# code and r50 at tt, and mismatch drawn as the mean of the fingers
+build/extracted/becat_array_merged.spice: build/extracted/becat_array.spice scripts/merge_parallel_devices.py
+	python3 scripts/merge_parallel_devices.py $< $@
+
+build: build/extracted/becat_array_merged.spice
