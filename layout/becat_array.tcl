@@ -56,6 +56,10 @@ proc element_share {elements} {
 proc fed_at_middle {metal length width} {
     return [list $metal [expr {$length / 8.0}] $width]
 }
+# fed at one end: lumped from the port to the load's middle
+proc fed_at_end {metal length width} {
+    return [list $metal [expr {$length / 2.0}] $width]
+}
 
 # cuts that Magic's GDS output places in a contact area (border, size, spacing
 # of the technology's squares-grid rule)
@@ -98,20 +102,49 @@ proc read_lengths {path} {
 set lengths [read_lengths $spice_file]
 proc length {name} { global lengths; return [expr {round([dict get $lengths ${name}_length] / 0.005) * 0.005}] }
 
+# fingers, poly width and segment count of each element, from its becat_leg
+# line and its segment lines
+proc read_switches {path lengths} {
+    set file [open $path]
+    set switches [dict create]
+    set segments [dict create]
+    while {[gets $file line] >= 0} {
+        if {[regexp {^x(\w+)\s.*\sbecat_leg\s(.*)$} $line -> name values]} {
+            if {![regexp {fingers=(\d+)} $values -> fingers]} { error "$name: no fingers in $path" }
+            set width 2.0
+            if {[regexp {width=\{?([\w.]+)\}?} $values -> width] && ![string is double -strict $width]} {
+                set width [dict get $lengths $width]
+            }
+            dict set switches $name [dict create fingers $fingers width $width segments 1]
+        } elseif {[regexp {^x(\w+)_segment\d+\s} $line -> name]} {
+            dict incr segments $name
+        }
+    }
+    close $file
+    dict for {name count} $segments {
+        if {![dict exists $switches $name]} { error "segments of $name without its becat_leg line in $path" }
+        dict set switches $name segments [expr {$count + 1}]
+    }
+    return $switches
+}
+set switches [read_switches $spice_file $lengths]
+
 # geometry in um
-set width 2.0                ;# poly stripe and switch finger
-set plain_pitch 2.5          ;# stripe to stripe: poly resistor to poly 0.48
+set finger 2.0               ;# switch finger
+set dummy_width 2.0
+set poly_space 0.5           ;# poly resistor to poly 0.48
 set stack_pitch 2.75         ;# with the gate contact channel on the right
 set slot 0.5                 ;# gate 0.15 and contacted diffusion 0.35
 set head 0.6                 ;# poly head beyond the resistor body
 set gap 0.4                  ;# head to head along a column
 set ring 0.8
-set gate_line_pitch 0.8
 
 # every shape goes through rect; the top edge is drawn mirrored, in its own
-# frame measured down from the array's top
+# frame measured down from the array's top; the array sits lifted over the
+# routing band below it
 set mirror ""
-proc flip {y} { global mirror; return [expr {$mirror eq "" ? $y : $mirror - $y}] }
+set lift 0.0
+proc flip {y} { global mirror lift; return [expr {($mirror eq "" ? $y : $mirror - $y) + $lift}] }
 # coordinates on Magic's 5 nm grid, so that equal lengths stay equal
 proc um {value} { return "[format %.3f [expr {round($value / 0.005) * 0.005}]]um" }
 proc rect {layer x1 y1 x2 y2} {
@@ -141,29 +174,34 @@ proc via1_at {x y} { rect metal1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.1
 proc channel_via1 {x y} { rect metal2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]; contact via1 $x $y 0.26 }
 proc via2_at {x y} { rect metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]; rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]; contact via2 $x $y 0.28 }
 
-# elements: top net, gate, source, fingers, segments, segment length
+# elements: top net, gate, source, segments, segment length; fingers and
+# poly width from the schematic
 set elements [dict create]
-proc element {name top gate source fingers segments length} {
-    global elements
-    dict set elements $name [dict create top $top gate $gate source $source fingers $fingers segments $segments length $length]
+proc element {name top gate source segments length} {
+    global elements switches
+    if {![dict exists $switches $name]} { error "no element $name in the schematic" }
+    set switch [dict get $switches $name]
+    if {[dict get $switch segments] != $segments} { error "$name: $segments segments, the schematic has [dict get $switch segments]" }
+    dict set elements $name [dict create top $top gate $gate source $source segments $segments length $length \
+        fingers [dict get $switch fingers] width [dict get $switch width]]
 }
-for {set i 0} {$i < 16} {incr i} { element base$i pad base vss 12 1 [length base] }
-element half pad base vss 2 4 [length half]
-set leg_fingers {5 5 5 5 6 6 6 6 7 7 7 7 8 8 8 8 9 9 10 10 11 11 12 12 13 13 14 15 16}
-for {set n 0} {$n < 29} {incr n} { element leg$n pad leg$n vss [lindex $leg_fingers $n] 1 [length leg$n] }
-element leg29_0 pad leg29 vss 9 1 [length leg29]
-element leg29_1 pad leg29 vss 9 1 [length leg29]
+for {set i 0} {$i < 16} {incr i} { element base$i pad base vss 1 [length base] }
+element half pad base vss 4 [length half]
+for {set n 0} {$n < 29} {incr n} { element leg$n pad leg$n vss 1 [length leg$n] }
+element leg29_0 pad leg29 vss 1 [length leg29]
+element leg29_1 pad leg29 vss 1 [length leg29]
 set bank_units {}
 foreach {bit count} {5 8 4 4 3 2 2 1} {
-    for {set i 0} {$i < $count} {incr i} { element bank${bit}_$i pad bank$bit vss 12 1 [length bank]; lappend bank_units bank${bit}_$i }
+    for {set i 0} {$i < $count} {incr i} { element bank${bit}_$i pad bank$bit vss 1 [length bank]; lappend bank_units bank${bit}_$i }
 }
-element bank1_0 pad bank1 vss 6 2 [length bank]
-element bank0_0 pad bank0 vss 3 4 [length bank]
-for {set i 0} {$i < 6} {incr i} { element replica_base$i zq replica vss_replica 4 3 [length base] }
-for {set i 0} {$i < 4} {incr i} { element replica_leg$i zq replica vss_replica 3 2 [length replica_leg] }
-foreach {bit count fingers segments} {5 4 3 4 4 2 3 4 3 1 3 4 2 1 2 8 1 1 1 16 0 1 1 32} {
-    for {set i 0} {$i < $count} {incr i} { element trial${bit}_$i zq trial$bit vss_replica $fingers $segments [length bank] }
+element bank1_0 pad bank1 vss 2 [length bank]
+element bank0_0 pad bank0 vss 4 [length bank]
+for {set i 0} {$i < 6} {incr i} { element replica_base$i zq replica vss_replica 3 [length base] }
+for {set i 0} {$i < 4} {incr i} { element replica_leg$i zq replica vss_replica 2 [length replica_leg] }
+foreach {bit count segments} {5 4 4 4 2 4 3 1 4 2 1 8 1 1 16 0 1 32} {
+    for {set i 0} {$i < $count} {incr i} { element trial${bit}_$i zq trial$bit vss_replica $segments [length bank] }
 }
+if {[dict size $elements] != [dict size $switches]} { error "the schematic has elements that are not drawn" }
 
 # spread the shorter list evenly through the longer one
 proc interleave {many few} {
@@ -286,11 +324,12 @@ proc edge_fingers {group} {
     }
     return $fmax
 }
+# the upper edge's stack top moves in once its lines are sized
 foreach group {0 1} {
     set fmax($group) [edge_fingers $group]
     set y_top($group) [expr {$ring + 0.5 + $fmax($group) + 0.265 + 0.1}]
-    set y_body($group) [expr {$y_top($group) + 1.15 + $head}]
 }
+set stack_top $y_top(1)
 
 # cell positions in a group's frame: body from y to y + length
 proc cell_y {cells n group} {
@@ -309,36 +348,43 @@ proc group_end {cells group} {
     lassign [lindex $cells $n] name i
     return [expr {[cell_y $cells $n $group] + [dict get $elements $name length] + $head}]
 }
-set height 0
-foreach col $columns {
-    set height [expr {max($height, [group_end [lindex $col 0] 0] + $gap + [group_end [lindex $col 1] 1])}]
+proc frames {} {
+    global y_top y_body head columns height gap
+    foreach group {0 1} { set y_body($group) [expr {$y_top($group) + 1.15 + $head}] }
+    set height 0
+    foreach col $columns {
+        set height [expr {max($height, [group_end [lindex $col 0] 0] + $gap + [group_end [lindex $col 1] 1])}]
+    }
 }
+frames
 
-# column x: stack pitch where a group ends in a stack
+# column x: the widest stripe plus the poly resistor space, at least the
+# stack pitch where a group ends in a stack
 set x [expr {$ring + 0.9}]
 set columns_x0 $x
 set dummy_x [list $x]
-set x [expr {$x + $plain_pitch}]
+set x [expr {$x + $dummy_width + $poly_space}]
 set column_x {}
-set c 0
+set column_width {}
 foreach col $columns {
     lappend column_x $x
     set has_stack 0
+    set w 0
     foreach group {0 1} {
         set cells [lindex $col $group]
         if {[llength $cells]} {
             lassign [lindex $cells 0] name i
             if {$i == [dict get $elements $name segments]} { set has_stack 1 }
         }
+        foreach cell $cells { set w [expr {max($w, [dict get $elements [lindex $cell 0] width])}] }
     }
-    set x [expr {$x + ($has_stack ? $stack_pitch : $plain_pitch)}]
-    incr c
+    lappend column_width $w
+    set x [expr {$x + max($w + $poly_space, $has_stack ? $stack_pitch : 0)}]
 }
 lappend dummy_x $x
-set columns_x1 [expr {$x + $width}]
+set columns_x1 [expr {$x + $dummy_width}]
 set bar_x [expr {$columns_x1 + 0.4}]
 set array_x1 [expr {$bar_x + 0.4 + 0.6 + $ring}]
-set array_y1 $height
 
 # ends of a segment, in its group's frame: outer (towards the edge) and inner
 proc segment_ends {name i} {
@@ -368,14 +414,15 @@ dict for {name e} $elements {
                 error "$name: segments $i and [expr {$i + 1}] are not neighbours in their column"
             }
             set used [expr {$step == 1 ? "outer" : "inner"}]
-            lappend links [list bridge [dict get $this c] [dict get $this group] [expr {min([dict get $this n], [dict get $next n])}]]
+            lappend links [list bridge [dict get $this c] [dict get $this group] [expr {min([dict get $this n], [dict get $next n])}] {} [dict get $e width]]
         } elseif {[dict get $this group] == [dict get $next group] && abs([dict get $this c] - [dict get $next c]) == 1} {
             set used ""
             foreach end {outer inner} {
                 if {abs([dict get $this $end] - $y_link) < 1e-6} { set used $end }
             }
             if {$used eq ""} { error "$name: segments $i and [expr {$i + 1}] have no ends level" }
-            lappend links [list across [expr {min([dict get $this c], [dict get $next c])}] [dict get $this group] $y_link $used]
+            lappend links [list across [expr {min([dict get $this c], [dict get $next c])}] [dict get $this group] \
+                [expr {$y_link - $y_body([dict get $this group])}] $used [dict get $e width]]
         } else {
             error "$name: segments $i and [expr {$i + 1}] are neither stacked nor side by side"
         }
@@ -386,8 +433,7 @@ dict for {name e} $elements {
     lappend entries [list $name [dict get $first c] [dict get $first group] [dict get $first n] $free]
 }
 
-# which edge holds each net's stacks; a net on one stack gets a stub to the
-# array's edge, several stacks one line over the stacks
+# which edge holds each net's stacks, and in which columns
 set stacks_of_net [dict create]
 set c 0
 foreach col $columns {
@@ -396,45 +442,61 @@ foreach col $columns {
         if {![llength $cells]} { continue }
         lassign [lindex $cells 0] name i
         if {$i == [dict get $elements $name segments]} {
-            set gate [dict get $elements $name gate]
-            dict lappend stacks_of_net $gate $group
+            dict lappend stacks_of_net [dict get $elements $name gate] [list $group $c]
         }
     }
     incr c
 }
-set gate_lines [dict create 0 {} 1 {}]
-dict for {net groups} $stacks_of_net {
-    if {[llength [lsort -unique $groups]] > 1} { error "gate net $net has stacks on both edges" }
-    if {[llength $groups] > 1} { dict lappend gate_lines [lindex $groups 0] $net }
+set edge_nets [dict create 0 {} 1 {}]
+dict for {net stacks} $stacks_of_net {
+    set groups [lsort -unique [lmap stack $stacks {lindex $stack 0}]]
+    if {[llength $groups] > 1} { error "gate net $net has stacks on both edges" }
+    dict lappend edge_nets $groups $net
 }
 
-# lines in each edge's frame {net y1 y2}: gate lines outermost, then vss,
-# then vss_replica and zq on the upper edge; zq reaches over the taps
-proc edge_lines {group} {
-    global y_top fmax gate_lines gate_line_pitch
-    set lines {}
-    set y [expr {$y_top($group) - $fmax($group) + 0.1}]
-    foreach net [lsort [dict get $gate_lines $group]] {
-        lappend lines [list $net [expr {$y - 0.15}] [expr {$y + 0.15}]]
-        set y [expr {$y + $gate_line_pitch}]
+# gate pins: one slot a driver along the lower edge, in the drivers' order
+set slot_pitch 3.68          ;# becat_driver 2.6 wide, in a row
+set slot_nets {base base}    ;# two drivers on the base
+for {set n 29} {$n >= 0} {incr n -1} { lappend slot_nets leg$n }
+for {set n 5} {$n >= 0} {incr n -1} { lappend slot_nets bank$n }
+lappend slot_nets replica
+for {set n 5} {$n >= 0} {incr n -1} { lappend slot_nets trial$n }
+if {[lsort -unique $slot_nets] ne [lsort [dict keys $stacks_of_net]]} { error "slots and gate nets differ" }
+set upper_nets {}
+foreach net $slot_nets {
+    if {$net in [dict get $edge_nets 1] && $net ni $upper_nets} { lappend upper_nets $net }
+}
+
+# lines in each edge's frame {net y1 y2}; metal3 0.34 holds a via2 cut,
+# 0.45 apart beside a line over 3 um wide
+set line_half 0.17
+set line_pitch 0.64
+set lines(0) [list [list vss [expr {$y_top(0) - $fmax(0) + 0.1}] [expr {$y_top(0) - 0.2}]]]
+# upper edge, inwards: vss over the ring, gate lines, vss_replica over the
+# replica stacks' sources, zq where the strings' risers reach it; on metal4
+# the vss strip, then vss_replica's out over the gate lines and zq's over
+# the vss_replica line, both as wide as the room between
+proc upper_lines {} {
+    global y_top upper_nets line_half line_pitch
+    set yt $y_top(1)
+    set lines [list [list vss 0.3 1.6]]
+    set y [expr {1.9 + $line_half}]
+    foreach net [lreverse $upper_nets] {
+        lappend lines [list $net [expr {$y - $line_half}] [expr {$y + $line_half}]]
+        set y [expr {$y + $line_pitch}]
     }
-    set vss_low [expr {[llength [dict get $gate_lines $group]] ? $y - $gate_line_pitch + 0.7 : $y}]
-    if {$group == 0} {
-        lappend lines [list vss $vss_low [expr {$y_top($group) - 0.2}]]
-    } else {
-        # zq as wide as its sizing asks, vss_replica next to it
-        global zq_width zq_top
-        set z1 [expr {$zq_top - 0.15 - $zq_width}]
-        set r2 [expr {$z1 - 0.45}]
-        lappend lines [list vss $vss_low [expr {$r2 - 3.45}]]
-        lappend lines [list vss_replica [expr {$r2 - 3.0}] $r2]
-        lappend lines [list zq $z1 $zq_top]
-    }
+    lappend lines [list vss_replica [expr {$y - $line_pitch + $line_half + 0.45}] [expr {$yt - 0.95}]] [list zq [expr {$yt - 0.5}] [expr {$yt + 0.55}]]
     return $lines
 }
-set lines(0) [edge_lines 0]
-set zq_top [expr {$y_top(1) + 0.55}]
-set top_inner [expr {$zq_top - 0.15}]
+# metal4 strips of the upper edge {net y1 y2}
+proc upper_strips {zq_width} {
+    global y_top vr_strip
+    set top_inner [expr {$y_top(1) + 0.4}]
+    set z1 [expr {$top_inner - $zq_width}]
+    set r1 [expr {$vr_strip eq "" ? 2.05 : $z1 - 0.45 - $vr_strip}]
+    return [list [list vss 0 1.6] [list vss_replica $r1 [expr {$z1 - 0.45}]] [list zq $z1 $top_inner]]
+}
+set vr_strip ""
 proc line_of {group net} {
     global lines
     foreach line $lines($group) { if {[lindex $line 0] eq $net} { return [lrange $line 1 2] } }
@@ -442,30 +504,51 @@ proc line_of {group net} {
 }
 
 # one column of a poly stripe: body from y_body to y_body+length, heads at both ends
-proc stripe {x y_body length} {
-    global width head poly_area
+# every head holds the 2 um head's five cuts, so that heads are alike in
+# both widths and the model's one head figure holds
+set head_row 1.84
+proc stripe {x y_body length width} {
+    global head poly_area head_row
     set poly_area [expr {$poly_area + $width * $length}]
     rect poly $x [expr {$y_body - $head}] [expr {$x + $width}] $y_body
     rect mrp1 $x $y_body [expr {$x + $width}] [expr {$y_body + $length}]
     rect poly $x [expr {$y_body + $length}] [expr {$x + $width}] [expr {$y_body + $length + $head}]
+    set x1 [expr {$x + ($width - $head_row) / 2}]
+    set x2 [expr {$x1 + $head_row}]
     foreach y [list [expr {$y_body - $head + 0.08}] [expr {$y_body + $length + $head - 0.25}]] {
-        rect pc [expr {$x + 0.08}] $y [expr {$x + $width - 0.08}] [expr {$y + 0.17}]
-        rect locali [expr {$x + 0.08}] [expr {$y - 0.08}] [expr {$x + $width - 0.08}] [expr {$y + 0.25}]
-        rect viali [expr {$x + 0.08}] $y [expr {$x + $width - 0.08}] [expr {$y + 0.17}]
+        rect pc $x1 $y $x2 [expr {$y + 0.17}]
+        rect locali $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.25}]
+        rect viali $x1 $y $x2 [expr {$y + 0.17}]
     }
     rect metal1 $x [expr {$y_body - $head}] [expr {$x + $width}] [expr {$y_body - 0.1}]
     rect metal1 $x [expr {$y_body + $length + 0.1}] [expr {$x + $width}] [expr {$y_body + $length + $head}]
 }
 
-# switch stack of f fingers, diffusion top at y_top; rows from the top:
-# D M S M D ...; gates G1 (vdd) G2 G2 G1 ...; returns the rows' centres
-proc stack {x y_top fingers} {
-    global width slot
+# rows of a switch stack of f fingers, diffusion top at y_top, from the top:
+# D M S M D ...; gates G1 (vdd) G2 G2 G1 ...; the last row is cut short so
+# that the next vdd gate line clears it
+proc stack_rows {y_top fingers} {
+    global slot
     set rows [expr {2 * $fingers + 1}]
-    # the last row is cut short so that the next vdd gate line clears it
+    set g [expr {$y_top - ($rows - 1) * $slot}]
+    set centres [dict create]
+    for {set k 0} {$k < $rows} {incr k} {
+        set yc [expr {$k == $rows - 1 ? $g - 0.14 : $y_top - $k * $slot - 0.175}]
+        dict lappend centres [expr {$k % 2 ? "M" : ($k % 4 == 0 ? "D" : "S")}] $yc
+    }
+    for {set k 0} {$k < 2 * $fingers} {incr k} {
+        if {$k % 4 == 0 || $k % 4 == 3} { continue }
+        dict lappend centres G [expr {$y_top - $k * $slot - 0.425}]
+    }
+    return $centres
+}
+# the stack drawn; returns its rows' centres
+proc stack {x y_top fingers} {
+    global finger slot
+    set width $finger
+    set rows [expr {2 * $fingers + 1}]
     set g [expr {$y_top - ($rows - 1) * $slot}]
     rect ndiff $x [expr {$g - 0.265}] [expr {$x + $width}] $y_top
-    set centres {}
     for {set k 0} {$k < $rows} {incr k} {
         set yc [expr {$y_top - $k * $slot - 0.175}]
         set li_half 0.165
@@ -474,8 +557,6 @@ proc stack {x y_top fingers} {
         rect locali [expr {$x + 0.08 - ($li_half < 0.1 ? 0.08 : 0)}] [expr {$yc - $li_half}] [expr {$x + $width - 0.08 + ($li_half < 0.1 ? 0.08 : 0)}] [expr {$yc + $li_half}]
         rect viali [expr {$x + 0.08}] [expr {$yc - 0.085}] [expr {$x + $width - 0.08}] [expr {$yc + 0.085}]
         rect metal1 [expr {$x + 0.02}] [expr {$yc - 0.13}] [expr {$x + $width - 0.02}] [expr {$yc + 0.13}]
-        set kind [expr {$k % 2 ? "M" : ($k % 4 == 0 ? "D" : "S")}]
-        dict lappend centres $kind $yc
     }
     # code gates, contacted in the channel on the right
     for {set k 0} {$k < 2 * $fingers} {incr k} {
@@ -489,9 +570,9 @@ proc stack {x y_top fingers} {
         if {$k % 4 == 2} {
             rect poly [expr {$x + 2.14}] [expr {$y1 + 0.15}] [expr {$x + 2.41}] [expr {$y1 + $slot}]
         }
-        dict lappend centres G [expr {$y1 + 0.075}]
     }
     # D and M rows joined on metal2 columns; S rows on a wider one
+    set centres [stack_rows $y_top $fingers]
     foreach {kind offset half_width} {D 0.3 0.15 M 1.0 0.15 S 1.7 0.2} {
         if {![dict exists $centres $kind]} { continue }
         set ys [dict get $centres $kind]
@@ -502,27 +583,260 @@ proc stack {x y_top fingers} {
     }
     return $centres
 }
+# source rows to their line up a metal2 column, cut where it crosses the
+# line; rows off the line reach it along the column: their mean distance,
+# taken as one path
+proc source_wiring {rows l1 l2} {
+    set distance 0.0
+    foreach y $rows { set distance [expr {$distance + max(0.0, $l1 - $y, $y - $l2)}] }
+    set s [llength $rows]
+    return [wiring_resistance [list [list metal2 [expr {$distance / $s}] 0.4]] \
+        [list [list mcon [expr {$s * [cut_count mcon 1.84 0.17]}]] [list via1 $s] [list via2 [cut_count via2 0.28 [expr {$l2 - $l1 - 0.2}]]]]]
+}
 
 # entry of a string: from the head's contact row (li is too resistive to
 # spread further) up through metal1 to metal3 over the head and its body
 # side; pad goes on to the metal4 plate, zq along metal3 to its line
-proc entry {x s direction net} {
+proc entry {x s direction net width} {
     # s: head-body boundary; direction +1 when the body lies above the head
     set d $direction
     foreach {layer a b inset} {metal1 -0.6 1.2 0.0 via1 -0.35 1.05 0.15 metal2 -0.45 1.15 0.05 via2 -0.3 1.0 0.2 metal3 -0.4 1.1 0.1} {
         set y1 [expr {$s + $a * $d}]
         set y2 [expr {$s + $b * $d}]
-        rect $layer [expr {$x + $inset}] [expr {min($y1, $y2)}] [expr {$x + 2.0 - $inset}] [expr {max($y1, $y2)}]
+        rect $layer [expr {$x + $inset}] [expr {min($y1, $y2)}] [expr {$x + $width - $inset}] [expr {max($y1, $y2)}]
     }
-    set cuts [list mcon [cut_count mcon 1.84 0.17] via1 [cut_count via1 1.7 1.4] via2 [cut_count via2 1.6 1.3]]
     if {$net eq "pad"} {
         set y1 [expr {$s - 0.25 * $d}]
         set y2 [expr {$s + 0.95 * $d}]
-        rect via3 [expr {$x + 0.25}] [expr {min($y1, $y2)}] [expr {$x + 1.75}] [expr {max($y1, $y2)}]
-        lappend cuts via3 [cut_count via3 1.5 1.2]
+        rect via3 [expr {$x + 0.25}] [expr {min($y1, $y2)}] [expr {$x + $width - 0.25}] [expr {max($y1, $y2)}]
     }
-    return $cuts
 }
+proc entry_place {item} {
+    global columns column_x elements
+    lassign $item name c group n end
+    set cells [lindex [lindex $columns $c] $group]
+    set y [cell_y $cells $n $group]
+    set length [dict get $elements $name length]
+    if {$end eq "outer"} { return [list [lindex $column_x $c] $y 1] }
+    return [list [lindex $column_x $c] [expr {$y + $length}] -1]
+}
+# a string's own wiring: its entry's cuts, and for zq the riser on metal3
+# to the zq line, with metal4 beside it in the plate's slot
+proc entry_wiring {item} {
+    global elements columns zq_top head_row
+    lassign $item name c group n end
+    set net [dict get $elements $name top]
+    set w [dict get $elements $name width]
+    lassign [entry_place $item] x s d
+    set cuts [list [list mcon [cut_count mcon $head_row 0.17]] [list via1 [cut_count via1 [expr {$w - 0.3}] 1.4]] \
+        [list via2 [cut_count via2 [expr {$w - 0.4}] 1.3]]]
+    if {$net eq "pad"} { lappend cuts [list via3 [cut_count via3 [expr {$w - 0.5}] 1.2]] }
+    set r [wiring_resistance {} $cuts]
+    if {$net ne "zq"} { return $r }
+    if {$group != 1} { error "$name: a zq entry must be in a top group" }
+    # to the zq line over this string's own segments only
+    set cells [lindex [lindex $columns $c] $group]
+    for {set m 0} {$m < $n} {incr m} {
+        if {[lindex [lindex $cells $m] 0] ne $name} { error "$name: zq path crosses [lindex $cells $m]" }
+    }
+    set run [expr {max(0.0, $s + 0.3 * $d - $zq_top)}]
+    set on_metal3 [wiring_resistance [list [list metal3 $run [expr {$w - 0.2}]]] {}]
+    if {!($n == 0 && $end eq "outer")} {
+        set on_metal4 [wiring_resistance [list [list metal4 $run [expr {$w - 0.7}]]] [list [list via3 [cut_count via3 [expr {$w - 0.9}] 1.2]]]]
+        set on_metal3 [expr {1.0 / (1.0 / $on_metal3 + 1.0 / $on_metal4)}]
+    }
+    return [expr {$r + $on_metal3}]
+}
+
+# figures at the 50 ohm setting, code 28: base, half-LSB, legs 0 to 14,
+# bank bits 4, 3, 2 and the replica with its trials 4, 3, 2 on; each
+# element's conductance from its poly alone, switches left out
+set on_gates {base replica bank4 bank3 bank2 trial4 trial3 trial2}
+for {set n 0} {$n < 15} {incr n} { lappend on_gates leg$n }
+set conductance [dict create]
+set on_edges [dict create vss {} vss_replica {}]
+dict for {name e} $elements {
+    if {[dict get $e gate] ni $on_gates} { continue }
+    dict set conductance $name [expr {1.0 / ([dict get $e segments] * [dict get $e length])}]
+    dict lappend on_edges [dict get $e source] [lindex [dict get $placed "$name [dict get $e segments]"] 1]
+}
+foreach net {vss vss_replica} {
+    if {[lsort -unique [dict get $on_edges $net]] ne [expr {$net eq "vss" ? 0 : 1}]} {
+        error "$net: the stacks on at 50 ohm are not all on its edge"
+    }
+}
+set zq_top [expr {$y_top(1) + 0.55}]
+set shares [dict create pad {} zq {} vss {} vss_replica {}]
+foreach item $entries {
+    set name [lindex $item 0]
+    if {![dict exists $conductance $name]} { continue }
+    dict lappend shares [dict get $elements $name top] [list [dict get $conductance $name] [entry_wiring $item]]
+}
+proc share {net} { global shares; return [element_share [dict get $shares $net]] }
+proc source_shares {} {
+    global elements placed y_top conductance shares
+    foreach net {vss vss_replica} { dict set shares $net {} }
+    dict for {name e} $elements {
+        if {![dict exists $conductance $name]} { continue }
+        set group [lindex [dict get $placed "$name [dict get $e segments]"] 1]
+        lassign [line_of $group [dict get $e source]] l1 l2
+        set rows [dict get [stack_rows $y_top($group) [dict get $e fingers]] S]
+        dict lappend shares [dict get $e source] [list [dict get $conductance $name] [source_wiring $rows $l1 $l2]]
+    }
+}
+
+set plate_x1 [expr {$columns_x1 - 0.25}]
+set via3_x0 [expr {$columns_x0 + 0.1}]
+set via3_x1 [expr {$plate_x1 - 0.2}]
+# via3 between a strip and its line, over the columns
+proc via3_count {y1 y2 l1 l2} {
+    global via3_x0 via3_x1
+    set o1 [expr {max($y1, $l1) + 0.1}]
+    set o2 [expr {min($y2, $l2) - 0.1}]
+    return [list $o1 $o2 [cut_count via3 [expr {$via3_x1 - $via3_x0}] [expr {$o2 - $o1}]]]
+}
+proc sized {procedure target low high} {
+    if {[$procedure $high] > $target || [$procedure $low] < $target} {
+        error "$procedure: no width from $low to $high um gives [format %.4f $target] ohm"
+    }
+    for {set k 0} {$k < 40} {incr k} {
+        set w [expr {($low + $high) / 2.0}]
+        if {[$procedure $w] > $target} { set low $w } else { set high $w }
+    }
+    return $high
+}
+# a strip and its line on the upper edge, in parallel where via3 joins
+# them, fed at the left end where the macro joins them
+proc upper_wiring {net zq_width} {
+    global plate_x1
+    lassign [line_of 1 $net] l1 l2
+    foreach strip [upper_strips $zq_width] { if {[lindex $strip 0] eq $net} { lassign [lrange $strip 1 2] y1 y2 } }
+    lassign [via3_count $y1 $y2 $l1 $l2] o1 o2 n
+    set width [expr {$l2 - $l1}]
+    set cuts {}
+    if {$y2 - $y1 >= 0.3 && $n > 0} {
+        set width [expr {$width + $y2 - $y1}]
+        set cuts [list [list via3 $n]]
+    }
+    return [expr {[wiring_resistance [list [fed_at_end metal4 $plate_x1 $width]] $cuts] + [share $net]}]
+}
+proc zq_wiring {w} { return [upper_wiring zq $w] }
+# vss_replica as the upper stacks' top moves in
+proc vss_replica_wiring {yt} {
+    global y_top lines zq_width
+    set y_top(1) $yt
+    set lines(1) [upper_lines]
+    source_shares
+    return [upper_wiring vss_replica $zq_width]
+}
+# vss: along the lower edge on metal5, metal4 and the metal3 line in
+# parallel (as metal5 of the width that conducts alike), through the lower
+# strip's via4 and via3, then each element's source path
+set pad_y1 [expr {$y_body(0) - 0.9}]
+set strip_y2 [expr {$pad_y1 - 0.45}]
+lassign [line_of 0 vss] l1 l2
+lassign [via3_count 0 $strip_y2 $l1 $l2] o1 o2 vss_via3
+set vss_via4 [cut_count via4 [expr {$plate_x1 - 0.4}] [expr {$strip_y2 - 0.4}]]
+set vss_width [expr {$strip_y2 * (1 + $sheet_ohm(metal5) / $sheet_ohm(metal4)) + ($l2 - $l1) * $sheet_ohm(metal5) / $sheet_ohm(metal3)}]
+
+# zq's strip sized to 8 times pad, then the upper stacks' top moved in
+# until vss_replica comes to 8 times vss; the plate's height feeds back
+# into pad, so until nothing moves
+set wiring [dict create]
+set zq_width 1.0
+set lines(1) [upper_lines]
+source_shares
+dict set wiring vss [expr {[wiring_resistance [list [fed_at_middle metal5 $plate_x1 $vss_width]] [list [list via4 $vss_via4] [list via3 $vss_via3]]] + [share vss]}]
+for {set pass 0} {1} {incr pass} {
+    if {$pass > 8} { error "the upper edge does not settle" }
+    set top $y_top(1)
+    frames
+    set zq_top [expr {$y_top(1) + 0.55}]
+    set pad_y2 [expr {$height - $y_body(1) + 0.9}]
+    # pad: the plate fed at its middle, then each element's own cuts
+    dict set wiring pad [expr {[wiring_resistance [list [fed_at_middle metal4 $plate_x1 [expr {$pad_y2 - $pad_y1}]]] {}] + [share pad]}]
+    set zq_width [sized zq_wiring [expr {8.0 * [dict get $wiring pad]}] 0.6 40]
+    set yt [sized vss_replica_wiring [expr {8.0 * [dict get $wiring vss]}] $stack_top [expr {$stack_top + 60}]]
+    vss_replica_wiring [expr {ceil($yt / 0.005 - 1e-6) * 0.005}]
+    if {abs($y_top(1) - $top) < 1e-6} { break }
+}
+# the vss_replica strip trimmed from the gate lines' side, off the grid step
+proc vr_trim {w} { global vr_strip zq_width; set vr_strip $w; return [upper_wiring vss_replica $zq_width] }
+lassign [lindex [upper_strips $zq_width] 1] net y1 y2
+set vr_strip [expr {floor([sized vr_trim [expr {8.0 * [dict get $wiring vss]}] 0.6 [expr {$y2 - $y1}]] / 0.005) * 0.005}]
+dict set wiring zq [zq_wiring $zq_width]
+dict set wiring vss_replica [upper_wiring vss_replica $zq_width]
+set array_y1 $height
+
+# right channel: a metal2 track an upper gate net beyond the vdd bar, the
+# innermost line's leftmost
+set channel_pitch 0.4        ;# metal2 0.2, pads 0.3, space 0.14
+set channel_of [dict create]
+set k 0
+foreach net $upper_nets {
+    dict set channel_of $net [expr {$bar_x + 0.75 + $k * $channel_pitch}]
+    incr k
+}
+set cell_x1 [expr {max($array_x1, $bar_x + 0.75 + ($k - 1) * $channel_pitch + 0.2)}]
+# the lower stacks' stubs, to the band below the ring
+set stubs {}
+set line_start [dict create]
+dict for {net stacks} $stacks_of_net {
+    foreach stack $stacks {
+        lassign $stack group c
+        set x [expr {[lindex $column_x $c] + 2.275}]
+        if {$group == 0} { lappend stubs [list $net $x] }
+        if {![dict exists $line_start $net] || $x < [dict get $line_start $net]} { dict set line_start $net $x }
+    }
+}
+# band tracks from the array down: a net's track above every net whose
+# slot's drop passes its stubs, otherwise in slot order
+set clearance 0.45           ;# metal2 0.3 wide, space 0.14
+proc track_order {x0} {
+    global slot_nets slot_pitch stubs clearance
+    set above [dict create]
+    foreach net $slot_nets { dict set above $net {} }
+    set i 0
+    foreach net $slot_nets {
+        set xp [expr {$x0 + $i * $slot_pitch}]
+        foreach stub $stubs {
+            lassign $stub other xs
+            if {$other ne $net && abs($xs - $xp) < $clearance} { dict lappend above $net $other }
+        }
+        incr i
+    }
+    set order {}
+    while {[llength $order] < [dict size $above]} {
+        set next ""
+        foreach net $slot_nets {
+            if {$net in $order} { continue }
+            set free 1
+            foreach other [dict get $above $net] { if {$other ni $order} { set free 0; break } }
+            if {$free} { set next $net; break }
+        }
+        if {$next eq ""} { return {} }
+        lappend order $next
+    }
+    return $order
+}
+# the slots centred under the columns, nudged until the tracks can be ordered
+set slot_count [llength $slot_nets]
+set x_centre [expr {round((($columns_x0 + $columns_x1) / 2.0 - ($slot_count - 1) * $slot_pitch / 2.0) / 0.005) * 0.005}]
+set order {}
+for {set k 0} {$k < 150 && ![llength $order]} {incr k} {
+    set slot_x0 [expr {$x_centre + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.05}]
+    set order [track_order $slot_x0]
+}
+if {![llength $order]} { error "no slot offset lets the band's tracks be ordered" }
+set track_y [dict create]
+set t 0
+foreach net $order {
+    dict set track_y $net [expr {-0.35 - $t * $line_pitch}]
+    incr t
+}
+set lift [expr {round((0.35 + ($t - 1) * $line_pitch + 0.5) / 0.005) * 0.005}]
+# metal2 onto a metal3 line or track
+proc line_via2 {x y} { rect metal2 [expr {$x-0.15}] [expr {$y-0.2}] [expr {$x+0.15}] [expr {$y+0.2}]; contact via2 $x $y 0.28 }
 
 load becat_array -silent
 box values 0 0 0 0
@@ -540,14 +854,14 @@ foreach col $columns {
         set cells [lindex $col $group]
         for {set n 0} {$n < [llength $cells]} {incr n} {
             lassign [lindex $cells $n] name i
-            stripe $x [cell_y $cells $n $group] [dict get $elements $name length]
+            stripe $x [cell_y $cells $n $group] [dict get $elements $name length] [dict get $elements $name width]
             incr stripe_count
         }
     }
     incr c
 }
 foreach link $links {
-    lassign $link kind c group a b
+    lassign $link kind c group a b width
     set mirror [expr {$group ? $height : ""}]
     set x [lindex $column_x $c]
     if {$kind eq "bridge"} {
@@ -558,115 +872,47 @@ foreach link $links {
         rect metal1 $x $y1 [expr {$x + $width}] $y2
     } else {
         set x2 [lindex $column_x [expr {$c + 1}]]
+        set a [expr {$a + $y_body($group)}]
         rect metal1 [expr {$x + $width - 0.1}] [expr {$a - 0.25}] [expr {$x2 + 0.1}] [expr {$a + 0.25}]
     }
 }
 # pad plate on metal4 over the stripes, with a slot above each zq entry that
 # lies away from the upper edge: its path runs up on metal3 and metal4
-set plate_x1 [expr {$columns_x1 - 0.25}]
-set pad_y1 [expr {$y_body(0) - 0.9}]
-set pad_y2 [expr {$height - $y_body(1) + 0.9}]
 set mirror ""
 rect metal4 0 $pad_y1 $plate_x1 $pad_y2
-proc entry_place {item} {
-    global columns column_x elements
-    lassign $item name c group n end
-    set cells [lindex [lindex $columns $c] $group]
-    set y [cell_y $cells $n $group]
-    set length [dict get $elements $name length]
-    if {$end eq "outer"} { return [list [lindex $column_x $c] $y 1] }
-    return [list [lindex $column_x $c] [expr {$y + $length}] -1]
-}
 foreach item $entries {
     lassign $item name c group n end
     if {[dict get $elements $name top] ne "zq" || ($n == 0 && $end eq "outer")} { continue }
     lassign [entry_place $item] x s d
+    set w [dict get $elements $name width]
     set mirror $height
-    box [um [expr {$x - 0.1}]] [um [flip [expr {$s + 0.75}]]] [um [expr {$x + 2.1}]] [um [flip [expr {$y_body(1) - 0.9}]]]
+    box [um [expr {$x - 0.1}]] [um [flip [expr {$s + 0.75}]]] [um [expr {$x + $w + 0.1}]] [um [flip [expr {$y_body(1) - 0.9}]]]
     erase metal4
 }
 set mirror ""
 # label at the middle of the plate's lower end, clear of the slots
 label_at pad metal4 [expr {$plate_x1 / 2 - 0.5}] [expr {$pad_y1 + 0.2}] [expr {$plate_x1 / 2 + 0.5}] [expr {$pad_y1 + 1.2}]
 
-# entry cuts and own wiring of each string, by net
-set entry_ohm [dict create]
+# entries; zq ones run on to the zq line
 foreach item $entries {
     lassign $item name c group n end
     set mirror [expr {$group ? $height : ""}]
-    set cells [lindex [lindex $columns $c] $group]
     lassign [entry_place $item] x s d
     set net [dict get $elements $name top]
-    set cuts [entry $x $s $d $net]
-    set groups {}
-    foreach {cut count} $cuts { lappend groups [list $cut $count] }
-    set r [wiring_resistance {} $groups]
-    if {$net eq "zq"} {
-        if {$group != 1} { error "$name: a zq entry must be in a top group" }
-        # to the zq line over this string's own segments only
-        for {set m 0} {$m < $n} {incr m} {
-            if {[lindex [lindex $cells $m] 0] ne $name} { error "$name: zq path crosses [lindex $cells $m]" }
-        }
-        set z2 $zq_top
-        rect metal3 [expr {$x + 0.1}] [expr {$z2 - 0.1}] [expr {$x + 1.9}] [expr {$s + ($d > 0 ? 1.1 : 0.4)}]
-        set run [expr {max(0.0, $s + 0.3 * $d - $z2)}]
-        set on_metal3 [wiring_resistance [list [list metal3 $run 1.8]] {}]
-        if {!($n == 0 && $end eq "outer")} {
-            # metal4 beside it in the plate's slot, from cuts on the entry
-            set y1 [expr {$s - 0.95}]
-            set y2 [expr {$s + 0.25}]
-            rect via3 [expr {$x + 0.45}] [expr {min($y1, $y2)}] [expr {$x + 1.55}] [expr {max($y1, $y2)}]
-            rect metal4 [expr {$x + 0.35}] [expr {$y_body(1) - 1.5}] [expr {$x + 1.65}] [expr {$s + 0.35}]
-            set on_metal4 [wiring_resistance [list [list metal4 $run 1.3]] [list [list via3 [cut_count via3 1.1 1.2]]]]
-            set on_metal3 [expr {1.0 / (1.0 / $on_metal3 + 1.0 / $on_metal4)}]
-        }
-        set r [expr {$r + $on_metal3}]
+    set w [dict get $elements $name width]
+    entry $x $s $d $net $w
+    if {$net ne "zq"} { continue }
+    rect metal3 [expr {$x + 0.1}] [expr {$zq_top - 0.1}] [expr {$x + $w - 0.1}] [expr {$s + ($d > 0 ? 1.1 : 0.4)}]
+    if {!($n == 0 && $end eq "outer")} {
+        # metal4 beside it in the plate's slot, from cuts on the entry
+        set y1 [expr {$s - 0.95}]
+        set y2 [expr {$s + 0.25}]
+        rect via3 [expr {$x + 0.45}] [expr {min($y1, $y2)}] [expr {$x + $w - 0.45}] [expr {max($y1, $y2)}]
+        rect metal4 [expr {$x + 0.35}] [expr {$y_body(1) - 1.5}] [expr {$x + $w - 0.35}] [expr {$s + 0.35}]
     }
-    dict set entry_ohm $name $r
 }
-
-# figures at the 50 ohm setting, code 28: base, half-LSB, legs 0 to 14,
-# bank bits 4, 3, 2 and the replica with its trials 4, 3, 2 on; each
-# element's conductance from its poly alone, switches left out
-set on_gates {base replica bank4 bank3 bank2 trial4 trial3 trial2}
-for {set n 0} {$n < 15} {incr n} { lappend on_gates leg$n }
-set shares [dict create pad {} zq {} vss {} vss_replica {}]
-set on_edges [dict create vss {} vss_replica {}]
-set conductance [dict create]
-dict for {name e} $elements {
-    if {[dict get $e gate] ni $on_gates} { continue }
-    dict set conductance $name [expr {1.0 / ([dict get $e segments] * [dict get $e length])}]
-    dict lappend shares [dict get $e top] [list [dict get $conductance $name] [dict get $entry_ohm $name]]
-}
-proc share {net} { global shares; return [element_share [dict get $shares $net]] }
-# pad: the plate fed at its middle, then each element's own cuts
-set wiring [dict create]
-dict set wiring pad [expr {[wiring_resistance [list [fed_at_middle metal4 $plate_x1 [expr {$pad_y2 - $pad_y1}]]] {}] + [share pad]}]
-# zq: its metal3 line and a metal4 strip over it, in parallel and fed at the
-# middle; their width is chosen so that zq comes to 8 times pad
-set via3_x0 [expr {$columns_x0 + 0.1}]
-set via3_x1 [expr {$plate_x1 - 0.2}]
-proc zq_wiring {w} {
-    global plate_x1 via3_x0 via3_x1
-    set lateral [fed_at_middle metal4 $plate_x1 [expr {2 * $w + 0.15}]]
-    set n [cut_count via3 [expr {$via3_x1 - $via3_x0}] [expr {$w - 0.2}]]
-    return [expr {[wiring_resistance [list $lateral] [list [list via3 $n]]] + [share zq]}]
-}
-proc sized {procedure target low high} {
-    if {[$procedure $high] > $target} { return $high }
-    if {[$procedure $low] < $target} { return $low }
-    for {set k 0} {$k < 40} {incr k} {
-        set w [expr {($low + $high) / 2.0}]
-        if {[$procedure $w] > $target} { set low $w } else { set high $w }
-    }
-    return $high
-}
-set zq_width [sized zq_wiring [expr {8.0 * [dict get $wiring pad]}] 0.6 3.2]
-dict set wiring zq [zq_wiring $zq_width]
-set lines(1) [edge_lines 1]
 
 # edges
-set source_ohm [dict create]
 foreach group {0 1} {
     set mirror [expr {$group ? $height : ""}]
     set yt $y_top($group)
@@ -688,49 +934,44 @@ foreach group {0 1} {
         set y_head [expr {$y_body($group) - 0.35}]
         rect metal2 [expr {$x + 0.15}] [lindex [dict get $centres D] 0] [expr {$x + 0.45}] $y_head
         via1_at [expr {$x + 0.3}] $y_head
-        # source column down to its line, cuts where they cross
-        set source [dict get $e source]
-        lassign [line_of $group $source] l1 l2
+        # source column to its line, cuts where they cross
+        lassign [line_of $group [dict get $e source]] l1 l2
         set s_rows [dict get $centres S]
         set s_low [tcl::mathfunc::min {*}$s_rows]
         set s_high [tcl::mathfunc::max {*}$s_rows]
         rect metal2 [expr {$x + 1.5}] [expr {min($s_low, $l1)}] [expr {$x + 1.9}] [expr {max($s_high, $l2)}]
-        set v1 $l1
-        set v2 $l2
-        rect via2 [expr {$x + 1.56}] [expr {$v1 + 0.1}] [expr {$x + 1.84}] [expr {$v2 - 0.1}]
-        set n_via2 [cut_count via2 0.28 [expr {$v2 - $v1 - 0.2}]]
-        # rows off the line reach it along the column: their mean distance,
-        # taken as one path
-        set distance 0.0
-        foreach y $s_rows { set distance [expr {$distance + max(0.0, $v1 - $y, $y - $v2)}] }
-        set s [llength $s_rows]
-        set r [wiring_resistance [list [list metal2 [expr {$distance / $s}] 0.4]] \
-            [list [list mcon [expr {$s * [cut_count mcon 1.84 0.17]}]] [list via1 $s] [list via2 $n_via2]]]
-        dict set source_ohm $name $r
-        # code gates down the channel to their line, or to the array's edge
+        rect via2 [expr {$x + 1.56}] [expr {$l1 + 0.1}] [expr {$x + 1.84}] [expr {$l2 - 0.1}]
+        # code gate down the channel: onto its line on the upper edge, on
+        # metal2 to its band track from the lower
         set gate [dict get $e gate]
         set g_top [expr {[lindex [dict get $centres G] 0] + 0.2}]
         set g_low [expr {[lindex [dict get $centres G] end] - 0.2}]
-        if {$gate in [dict get $gate_lines $group]} {
-            lassign [line_of $group $gate] g1 g2
+        if {$group} {
+            lassign [line_of 1 $gate] g1 g2
             set gy [expr {($g1 + $g2) / 2.0}]
-            rect metal1 [expr {$x + 2.13}] [expr {min($gy, $g_low) - 0.16}] [expr {$x + 2.42}] $g_top
-            channel_via1 [expr {$x + 2.275}] $gy
-            via2_at [expr {$x + 2.275}] $gy
         } else {
             set gy [expr {$yt - $f - 0.2}]
-            rect metal1 [expr {$x + 2.13}] [expr {min($gy, $g_low) - 0.16}] [expr {$x + 2.42}] $g_top
-            channel_via1 [expr {$x + 2.275}] $gy
-            rect metal2 [expr {$x + 2.125}] 0 [expr {$x + 2.425}] $gy
-            label_at $gate metal2 [expr {$x + 2.125}] 0 [expr {$x + 2.425}] 0.3
+        }
+        rect metal1 [expr {$x + 2.13}] [expr {min($gy, $g_low) - 0.16}] [expr {$x + 2.42}] $g_top
+        channel_via1 [expr {$x + 2.275}] $gy
+        if {$group} {
+            line_via2 [expr {$x + 2.275}] $gy
+        } else {
+            set yb [dict get $track_y $gate]
+            rect metal2 [expr {$x + 2.125}] [expr {$yb - 0.2}] [expr {$x + 2.425}] $gy
+            line_via2 [expr {$x + 2.275}] $yb
         }
     }
-    # lines over the stacks
+    # lines over the stacks; upper gate lines on to the channel
     foreach line $lines($group) {
         lassign $line net y1 y2
-        set xa [expr {$net in [dict get $gate_lines $group] ? 0 : $columns_x0}]
-        rect metal3 $xa $y1 [expr {$columns_x1 - 0.15}] $y2
-        if {$xa == 0} { label_at $net metal3 0 $y1 0.3 $y2 }
+        if {[dict exists $channel_of $net]} {
+            set xc [dict get $channel_of $net]
+            rect metal3 [expr {[dict get $line_start $net] - 0.2}] $y1 [expr {$xc + 0.2}] $y2
+            line_via2 $xc [expr {($y1 + $y2) / 2.0}]
+        } else {
+            rect metal3 $columns_x0 $y1 [expr {$columns_x1 - 0.15}] $y2
+        }
     }
     # vdd gates: poly lines across the edge, a bar at the right end
     for {set k 0} {$k < 2 * $f} {incr k} {
@@ -773,6 +1014,7 @@ foreach group {0 1} {
     }
 }
 set mirror ""
+set width $dummy_width
 foreach xd $dummy_x {
     set y1 $y_body(0)
     set y2 [expr {$height - $y_body(1)}]
@@ -806,49 +1048,44 @@ foreach {x1 y1 x2 y2} [list 1.0 [expr {$h - 0.085}] [expr {$array_x1 - 1.0}] [ex
     rect viali $x1 $y1 $x2 $y2
 }
 
-# vss strips over both edges on metal4 under a metal5 plate; zq and
-# vss_replica strips over their lines on the upper edge
-dict for {name e} $elements {
-    if {[dict get $e gate] ni $on_gates} { continue }
-    dict lappend shares [dict get $e source] [list [dict get $conductance $name] [dict get $source_ohm $name]]
-    dict lappend on_edges [dict get $e source] [lindex [dict get $placed "$name [dict get $e segments]"] 1]
+# band: metal3 tracks, the stubs' and the channel's ends cut onto them,
+# metal2 down from each track to its slots
+set mirror ""
+set slot_x [dict create]
+set i 0
+foreach net $slot_nets {
+    dict lappend slot_x $net [expr {$slot_x0 + $i * $slot_pitch}]
+    incr i
 }
-foreach net {vss vss_replica} {
-    if {[lsort -unique [dict get $on_edges $net]] ne [expr {$net eq "vss" ? 0 : 1}]} {
-        error "$net: the stacks on at 50 ohm are not all on its edge"
+foreach net $order {
+    set y [dict get $track_y $net]
+    set xs [dict get $slot_x $net]
+    foreach stub $stubs { if {[lindex $stub 0] eq $net} { lappend xs [lindex $stub 1] } }
+    if {[dict exists $channel_of $net]} {
+        set xc [dict get $channel_of $net]
+        lappend xs $xc
+        lassign [line_of 1 $net] l1 l2
+        set yl [expr {$height - ($l1 + $l2) / 2.0}]
+        rect metal2 [expr {$xc - 0.1}] [expr {$y - 0.2}] [expr {$xc + 0.1}] [expr {$yl + 0.2}]
+        line_via2 $xc $y
+    }
+    # at least metal3's least area
+    set x1 [expr {min([tcl::mathfunc::min {*}$xs] - 0.2, [tcl::mathfunc::max {*}$xs] - 0.6)}]
+    set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $x1 + 0.8)}]
+    rect metal3 $x1 [expr {$y - $line_half}] $x2 [expr {$y + $line_half}]
+    foreach xp [dict get $slot_x $net] {
+        rect metal2 [expr {$xp - 0.15}] -$lift [expr {$xp + 0.15}] $y
+        line_via2 $xp $y
+        label_at $net metal2 [expr {$xp - 0.15}] -$lift [expr {$xp + 0.15}] [expr {0.4 - $lift}]
     }
 }
-# via3 between a strip and its line, over the columns
-proc via3_count {y1 y2 l1 l2} {
-    global via3_x0 via3_x1
-    set o1 [expr {max($y1, $l1) + 0.1}]
-    set o2 [expr {min($y2, $l2) - 0.1}]
-    return [list $o1 $o2 [cut_count via3 [expr {$via3_x1 - $via3_x0}] [expr {$o2 - $o1}]]]
-}
-# vss: along the lower edge on metal5, metal4 and the metal3 line in
-# parallel (as metal5 of the width that conducts alike), through the lower
-# strip's via4 and via3, then each element's source path
-set strip_y2 [expr {$pad_y1 - 0.45}]
-lassign [line_of 0 vss] l1 l2
-lassign [via3_count 0 $strip_y2 $l1 $l2] o1 o2 vss_via3
-set vss_via4 [cut_count via4 [expr {$plate_x1 - 0.4}] [expr {$strip_y2 - 0.4}]]
-set vss_width [expr {$strip_y2 * (1 + $sheet_ohm(metal5) / $sheet_ohm(metal4)) + ($l2 - $l1) * $sheet_ohm(metal5) / $sheet_ohm(metal3)}]
-dict set wiring vss [expr {[wiring_resistance [list [fed_at_middle metal5 $plate_x1 $vss_width]] [list [list via4 $vss_via4] [list via3 $vss_via3]]] + [share vss]}]
-# vss_replica: its line and a metal4 strip over part of it, in parallel and
-# fed at the middle; the strip's width brings it to 8 times vss
-lassign [line_of 1 vss_replica] r1 r2
-lassign [line_of 1 vss] v1 v2
-proc vss_replica_wiring {w} {
-    global plate_x1 r1 r2
-    lassign [via3_count [expr {$r2 - $w}] $r2 $r1 $r2] o1 o2 n
-    set lateral [fed_at_middle metal4 $plate_x1 [expr {$r2 - $r1 + $w}]]
-    return [expr {[wiring_resistance [list $lateral] [list [list via3 $n]]] + [share vss_replica]}]
-}
-set vr_width [sized vss_replica_wiring [expr {8.0 * [dict get $wiring vss]}] 0.6 [expr {$r2 - $r1}]]
-dict set wiring vss_replica [vss_replica_wiring $vr_width]
 
+# vss strips over both edges on metal4 under a metal5 plate; zq and
+# vss_replica strips over their lines on the upper edge, their pins at the
+# strips' left ends
 set strips(0) [list [list vss 0 $strip_y2]]
-set strips(1) [list [list zq [expr {$top_inner - $zq_width}] $top_inner] [list vss_replica [expr {$r2 - $vr_width}] $r2] [list vss 0 $v2]]
+set strips(1) [upper_strips $zq_width]
+set pin_y [dict create]
 foreach group {0 1} {
     set mirror [expr {$group ? $height : ""}]
     foreach strip $strips($group) {
@@ -860,7 +1097,8 @@ foreach group {0 1} {
         if {$net eq "vss"} {
             rect via4 0.2 [expr {$y1 + 0.2}] [expr {$plate_x1 - 0.2}] [expr {$y2 - 0.2}]
         } else {
-            label_at $net metal4 [expr {$plate_x1 / 2 - 0.5}] $y1 [expr {$plate_x1 / 2 + 0.5}] $y2
+            label_at $net metal4 0 $y1 1.0 $y2
+            dict set pin_y $net [list [expr {[flip $y2] }] [expr {[flip $y1]}]]
         }
     }
 }
@@ -872,12 +1110,19 @@ set yv1 [expr {$height - $vdd_y(1)}]
 rect metal4 [expr {$bar_x - 0.2}] [expr {$yv0 - 0.3}] [expr {$bar_x + 0.6}] [expr {$yv1 + 0.3}]
 label_at vdd metal4 [expr {$bar_x - 0.2}] [expr {($yv0 + $yv1) / 2 - 0.5}] [expr {$bar_x + 0.6}] [expr {($yv0 + $yv1) / 2 + 0.5}]
 
-set area [expr {$array_x1 * $array_y1}]
+set cell_y1 [expr {$array_y1 + $lift}]
+set area [expr {$cell_x1 * $cell_y1}]
 puts "columns = [llength $columns], fingers low [set fmax(0)], high [set fmax(1)]"
-puts [format "area = %.1f um2 (%.4f mm2), %.1f x %.1f um" $area [expr {$area * 1e-6}] $array_x1 $array_y1]
+puts [format "area = %.1f um2 (%.4f mm2), %.1f x %.1f um; band %.2f um below the ring, channel %.2f um beside it" \
+    $area [expr {$area * 1e-6}] $cell_x1 $cell_y1 $lift [expr {$cell_x1 - $array_x1}]]
 puts "stripes = $stripe_count"
 puts [format "poly area = %.1f um2 (%.4f mm2), dummies included" $poly_area [expr {$poly_area * 1e-6}]]
-
+puts [format "gate pins = %d slots on metal2, y 0 to 0.4 um, x %.3f + k * %.2f um to %.3f um" \
+    $slot_count $slot_x0 $slot_pitch [expr {$slot_x0 + ($slot_count - 1) * $slot_pitch}]]
+foreach net {zq vss_replica} {
+    lassign [dict get $pin_y $net] y1 y2
+    puts [format "corner pin %s = metal4, x 0 to 1 um, y %.3f to %.3f um" $net $y1 $y2]
+}
 # main base units and replica base strings about one middle
 set base_x {}
 set replica_x {}
@@ -910,7 +1155,11 @@ close $file
 puts [format "wiring_zq_ratio = %.3f" [expr {[dict get $wiring zq] / [dict get $wiring pad]}]]
 puts [format "wiring_vss_replica_ratio = %.3f" [expr {[dict get $wiring vss_replica] / [dict get $wiring vss]}]]
 foreach net {pad zq vss vss_replica} { puts [format "element share %s = %.4f ohm" $net [share $net]] }
-puts [format "strip widths: zq %.2f um, vss_replica %.2f um" $zq_width $vr_width]
+foreach strip [upper_strips $zq_width] {
+    lassign $strip net y1 y2
+    if {$net ne "vss"} { lassign [line_of 1 $net] l1 l2; lappend widths "$net [format %.2f [expr {$l2 - $l1}]] and [format %.2f [expr {$y2 - $y1}]] um" }
+}
+puts "strip widths: [join $widths {, }] (metal3 line and metal4 strip)"
 
 save becat_array
 gds write becat_array

@@ -26,7 +26,7 @@ build/layout/becat_array.gds build/layout/becat_array_wiring.spice &: layout/bec
 	@mkdir -p build/layout
 	rm -f build/layout/becat_array.gds build/layout/becat_array_wiring.spice
 	magic -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) layout/becat_array.tcl < /dev/null > build/layout/becat_array.log 2>&1
-	grep -E '^(columns =|area =|poly area =|stripes =|base centroid =|wiring_[a-z_]+ =|element share|strip widths:)' build/layout/becat_array.log
+	grep -E '^(columns =|area =|poly area =|stripes =|base centroid =|gate pins =|corner pin|wiring_[a-z_]+ =|element share|strip widths:)' build/layout/becat_array.log
 	@grep -q '^area = ' build/layout/becat_array.log && test -s build/layout/becat_array.gds && \
 	  test -s build/layout/becat_array_wiring.spice || { echo "layout: see build/layout/becat_array.log"; exit 1; }
 

@@ -50,6 +50,12 @@ class WiringResistance(unittest.TestCase):
         self.assertEqual(run.returncode, 0, run.stderr)
         self.assertAlmostEqual(float(run.stdout), 0.046 * 10 / 10, delta=0.0005)
 
+    def test_fed_at_end(self):
+        # metal4 80 um by 10 um fed at one end: half its length to the load's middle
+        run = tcl("wiring_resistance [list [fed_at_end metal4 80 10]] {}")
+        self.assertEqual(run.returncode, 0, run.stderr)
+        self.assertAlmostEqual(float(run.stdout), 0.046 * 40 / 10, delta=0.0005)
+
     def test_element_share_equal(self):
         # four equal elements of 2 ohm own wiring act as 2/4 ohm in series with all of them
         run = tcl("element_share {{1 2} {1 2} {1 2} {1 2}}")
