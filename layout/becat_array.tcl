@@ -506,15 +506,17 @@ proc line_of {group net} {
 # one column of a poly stripe: body from y_body to y_body+length, heads at both ends
 # every head holds the 2 um head's five cuts, so that heads are alike in
 # both widths and the model's one head figure holds
-set head_row 1.84
+# head contact row across the stripe, 0.08 um inside each side: five cuts
+# in a 2 um head, seven in a 2.5 um one
+proc head_row {width} { return [expr {$width - 0.16}] }
 proc stripe {x y_body length width} {
-    global head poly_area head_row
+    global head poly_area
     set poly_area [expr {$poly_area + $width * $length}]
     rect poly $x [expr {$y_body - $head}] [expr {$x + $width}] $y_body
     rect mrp1 $x $y_body [expr {$x + $width}] [expr {$y_body + $length}]
     rect poly $x [expr {$y_body + $length}] [expr {$x + $width}] [expr {$y_body + $length + $head}]
-    set x1 [expr {$x + ($width - $head_row) / 2}]
-    set x2 [expr {$x1 + $head_row}]
+    set x1 [expr {$x + 0.08}]
+    set x2 [expr {$x1 + [head_row $width]}]
     foreach y [list [expr {$y_body - $head + 0.08}] [expr {$y_body + $length + $head - 0.25}]] {
         rect pc $x1 $y $x2 [expr {$y + 0.17}]
         rect locali $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.25}]
@@ -623,12 +625,12 @@ proc entry_place {item} {
 # a string's own wiring: its entry's cuts, and for zq the riser on metal3
 # to the zq line, with metal4 beside it in the plate's slot
 proc entry_wiring {item} {
-    global elements columns zq_top head_row
+    global elements columns zq_top
     lassign $item name c group n end
     set net [dict get $elements $name top]
     set w [dict get $elements $name width]
     lassign [entry_place $item] x s d
-    set cuts [list [list mcon [cut_count mcon $head_row 0.17]] [list via1 [cut_count via1 [expr {$w - 0.3}] 1.4]] \
+    set cuts [list [list mcon [cut_count mcon [head_row $w] 0.17]] [list via1 [cut_count via1 [expr {$w - 0.3}] 1.4]] \
         [list via2 [cut_count via2 [expr {$w - 0.4}] 1.3]]]
     if {$net eq "pad"} { lappend cuts [list via3 [cut_count via3 [expr {$w - 0.5}] 1.2]] }
     set r [wiring_resistance {} $cuts]
