@@ -93,7 +93,7 @@ def source(*parts):
     return os.path.join(ROOT, *parts)
 
 
-def build_and_run(work):
+def build_and_run(work, array_view="extracted"):
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
                        "libs.ref", "sky130_fd_sc_hd")
     cell_models = [os.path.join(kit, "verilog", name)
@@ -112,7 +112,8 @@ def build_and_run(work):
 
     # model parameters from block runs at the typical corner
     parameters_folder = output("parameters")
-    run([sys.executable, source("benches", "model_parameters.py"), parameters_folder, "--corner", "tt"],
+    run([sys.executable, source("benches", "model_parameters.py"), parameters_folder, "--corner", "tt",
+         "--view", array_view],
         output("parameters.log"))
     parameters = os.path.join(parameters_folder, "model_parameters.txt")
     if not os.path.isfile(parameters):
@@ -153,10 +154,12 @@ def main():
     parser = argparse.ArgumentParser(
         description="reset test on the RTL, the kit-cell netlist and the model, then the logic bench around the model")
     parser.add_argument("--work", help="build and log folder (default $SIGNOFF_DIR, else build/logic)")
+    parser.add_argument("--array-view", default="extracted", choices=("extracted", "schematic"),
+                        help="the array's view for the model's parameters outside signoff (default extracted)")
     arguments = parser.parse_args()
     work = arguments.work or os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
     try:
-        unknown, failures, cases, checks = build_and_run(os.path.abspath(work))
+        unknown, failures, cases, checks = build_and_run(os.path.abspath(work), arguments.array_view)
     except BenchError as error:
         sys.exit(f"logic: {error}")
     for view in VIEWS:

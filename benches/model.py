@@ -190,6 +190,22 @@ def worst_error(errors):
     return worst
 
 
+def write_silicon_csv(path, codes, ohms, errors):
+    """One switch view's silicon estimate: every setting's bank code, resistance and error."""
+    if not sorted(codes) == sorted(ohms) == sorted(errors) == list(range(SETTINGS)):
+        raise ModelError(f"{os.path.basename(path)}: the estimate does not hold settings 0 to {SETTINGS - 1}")
+    with open(path, "w") as handle:
+        handle.write("setting,code,silicon_ohm,error_pct\n")
+        for setting in range(SETTINGS):
+            handle.write(f"{setting},{codes[setting]},{ohms[setting]:.6f},{errors[setting]:.4f}\n")
+
+
+# the silicon estimate's files and figures by switch view: the drawn
+# diffusion is the central figure, the schematic's 0.29/W the pessimistic bound
+SILICON_FILES = {"drawn": "model_silicon.csv", "pessimistic": "model_silicon_pessimistic.csv"}
+SILICON_PREFIXES = {"drawn": "silicon", "pessimistic": "silicon_pessimistic"}
+
+
 def compile_model(folder):
     """Compiles becat_model with its driver for Icarus; returns the image."""
     image = os.path.join(folder, "model_driver.vvp")
@@ -219,6 +235,8 @@ def main(arguments):
                     "$SIGNOFF_DIR, $SIGNOFF_HEADER and $SIGNOFF_NETLIST, alone --folder and --corner")
     parser.add_argument("--folder", help="run folder outside signoff")
     parser.add_argument("--corner", default="tt", help="corner outside signoff")
+    parser.add_argument("--view", default="extracted", choices=sorted(model_parameters.DRAINS),
+                        help="the array's view outside signoff (default extracted, the judged one)")
     options = parser.parse_args(arguments)
     try:
         # N first: a garbled source stops the run at once
@@ -227,32 +245,40 @@ def main(arguments):
         header = os.environ.get("SIGNOFF_HEADER")
         netlist = os.environ.get("SIGNOFF_NETLIST")
         folder = os.environ.get("SIGNOFF_DIR")
+        view = "extracted"
         if header and netlist and folder:
             supply = float(os.environ["SIGNOFF_VDD"])
         elif options.folder:
+            view = options.view
             folder = os.path.abspath(options.folder)
             os.makedirs(folder, exist_ok=True)
             if options.corner not in SUPPLIES:
                 raise ModelError(f"no corner {options.corner}")
             supply = SUPPLIES[options.corner]
-            header, netlist = model_parameters.corner_header(folder, options.corner)
+            header, netlist = model_parameters.corner_header(folder, options.corner, view)
         else:
             raise ModelError("not under signoff: give --folder and --corner")
+        print(f"array view: {view}")
 
-        values, silicon, notes = model_parameters.parameters(folder, header, netlist)
-        parameter_file, silicon_file = model_parameters.write_sets(folder, values, silicon, notes)
+        values, silicon, notes = model_parameters.parameters(folder, header, netlist, view)
+        files = model_parameters.write_sets(folder, values, silicon, notes, view)
         print("parameters: " + ", ".join(f"{name} {values[name]:.6g}" for name in model_parameters.NAMES))
-        print("silicon parameters: " + ", ".join(f"{name} {silicon[name]:.6g}" for name in model_parameters.NAMES))
+        for switch in model_parameters.SWITCH_VIEWS:
+            print(f"silicon parameters, {switch} switch: "
+                  + ", ".join(f"{name} {silicon[switch][name]:.6g}" for name in model_parameters.NAMES))
 
         image = compile_model(folder)
-        model_log = run_model(image, parameter_file, supply, "model_driver")
+        model_log = run_model(image, files["judged"], supply, "model_driver")
         model_code, model_codes, model_ohms = parse_run(model_log, "model", "code")
         check_scaled(model_code, model_codes, half, "model")
         model_sweep = parse_sweep(model_log, "model")
-        silicon_log = run_model(image, silicon_file, supply, "silicon")
-        silicon_code, silicon_codes, silicon_ohms = parse_run(silicon_log, "silicon", "code")
-        check_scaled(silicon_code, silicon_codes, half, "silicon")
-        silicon_errors = setting_errors(silicon_ohms)
+        estimates = {}
+        for switch in model_parameters.SWITCH_VIEWS:
+            name = SILICON_PREFIXES[switch]
+            log = run_model(image, files[switch], supply, name)
+            code, codes, ohms = parse_run(log, name, "code")
+            check_scaled(code, codes, half, name)
+            estimates[switch] = (code, codes, ohms, setting_errors(ohms))
 
         log = model_parameters.run_deck(folder, "model_array", header, netlist, {"NOMINAL_HALF_CODES": half})
         if "failed operating points" in log:
@@ -266,11 +292,8 @@ def main(arguments):
         write_settings_csv(os.path.join(folder, "model_settings.csv"), model_codes, transistor_codes,
                            model_ohms, transistor_ohms)
         write_csv(os.path.join(folder, "model_sweep.csv"), "pad_v", model_sweep, transistor_sweep)
-        with open(os.path.join(folder, "model_silicon.csv"), "w") as handle:
-            handle.write("setting,code,silicon_ohm,error_pct\n")
-            for setting in range(SETTINGS):
-                handle.write(f"{setting},{silicon_codes[setting]},{silicon_ohms[setting]:.6f},"
-                             f"{silicon_errors[setting]:.4f}\n")
+        for switch, (_, codes, ohms, errors) in estimates.items():
+            write_silicon_csv(os.path.join(folder, SILICON_FILES[switch]), codes, ohms, errors)
     except (ModelError, OSError, KeyError, ValueError) as error:
         print(f"model: {error}")
         return 1
@@ -292,13 +315,19 @@ def main(arguments):
     print(f"nominal_code = {half / 2:g}")
     print(f"code_disagreements = {len(disagreements)}")
     print(f"worst_setting = {worst}")
-    silicon_error, silicon_worst = worst_error(silicon_errors)
+    # the estimate: heads, and the drawn diffusion beside the 0.29/W bound
+    drawn, pessimistic = estimates["drawn"], estimates["pessimistic"]
     for setting in range(SETTINGS):
-        print(f"silicon estimate setting {setting}: code(n) {silicon_codes[setting]}, "
-              f"{silicon_ohms[setting]:.4f} ohm, {silicon_errors[setting]:+.3f}%")
-    print(f"silicon_code = {silicon_code}")
-    print(f"silicon_worst_error_pct = {silicon_error:.4f}")
-    print(f"silicon_worst_setting = {silicon_worst}")
+        print(f"silicon estimate setting {setting}: drawn code(n) {drawn[1][setting]}, "
+              f"{drawn[2][setting]:.4f} ohm, {drawn[3][setting]:+.3f}%; 0.29/W code(n) {pessimistic[1][setting]}, "
+              f"{pessimistic[2][setting]:.4f} ohm, {pessimistic[3][setting]:+.3f}%")
+    for switch in model_parameters.SWITCH_VIEWS:
+        code, _, _, errors = estimates[switch]
+        error, worst = worst_error(errors)
+        prefix = SILICON_PREFIXES[switch]
+        print(f"{prefix}_code = {code}")
+        print(f"{prefix}_worst_error_pct = {error:.4f}")
+        print(f"{prefix}_worst_setting = {worst}")
     return 0
 
 

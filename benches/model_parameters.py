@@ -13,8 +13,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 LEG_LONG = (200.0, 12)       # length um, fingers
 LEG_SHORT = (50.0, 1)
-# leg 0 of the drawn array: one segment behind 5 stack fingers
+BANK_LONG = (200.0, 12)      # 2.5 um poly
+# leg 0 of the drawn array: one segment behind 5 stack fingers; bank bit 2:
+# one 2.5 um bank unit behind 16
 ELEMENT = (160.180, 5)
+BANK_ELEMENT = (51.020, 16)
+# the probed drains of leg 0 and of bank bit 2 in each view of the array
+DRAINS = {"extracted": ("xarray.xleg0_drain", "xarray.xbank2_0_drain"),
+          "schematic": ("xarray.xleg0.drain", "xarray.xbank2_0.drain")}
 WIRING_CURRENT = 1e-3
 # the switch stack sees up to about 0.12 V in the array (leg 0 at ss_hot)
 STACK_FIT_MAX = 0.15
@@ -22,10 +28,15 @@ STACK_FIT_MAX = 0.15
 POLY_FIT_MIN = 0.2
 POLY_FIT_MAX = 1.0
 # poly contact heads: Magic's technology file gives 152 ohm a pc cut, and
-# the array draws five cuts in each 2 um head; the kit's rcp1 (145.28 ohm at
-# the typical passive set) gives the corner's factor
+# its squares rule puts 0.17 um cuts at 0.17 um spacing inside the head's
+# width less 0.08 um each side; the kit's rcp1 (145.28 ohm at the typical
+# passive set) gives the corner's factor
 CONTACT_OHM = 152.0
-HEAD_CONTACTS = 5
+CUT = 0.17
+CUT_SPACING = 0.17
+CUT_INSET = 0.08
+WIDTH = 2.0
+BANK_WIDTH = 2.5
 KIT_CONTACT_TYPICAL_OHM = 145.28
 FIT_TOLERANCE = 0.01
 # comparator staircase, as in benches/model_comparator.sp
@@ -35,8 +46,11 @@ STAIR_WARM = 2
 STAIR_SPAN = 4e-3
 STAIR_STEP = 0.25e-3
 
-# cells as signoff simulates them, extracted
+# cells as signoff simulates them, extracted; the schematic view is for
+# runs outside signoff while the array is redrawn
 DRAWN = ("becat_array", "becat_comparator", "becat_reference")
+SCHEMATICS = ("build/schematic/becat_array.spice", "build/xschem/becat_comparator.spice",
+              "build/xschem/becat_reference.spice")
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -52,7 +66,12 @@ NAMES = [
     "wiring_zq_ohm",
     "wiring_vss_replica_ohm",
     "head_ohm",
+    "bank_ohm_per_um",
+    "bank_head_ohm",
 ]
+
+# the silicon estimate's two switch views
+SWITCH_VIEWS = ("drawn", "pessimistic")
 
 
 class ModelError(Exception):
@@ -152,30 +171,56 @@ def split_points(pads, currents, drains, length, fingers, poly=True):
     return poly_points, stack_points
 
 
-def fit_leg(table):
-    """The schematic leg: poly from the long cell, stack from both."""
+def fit_leg(table, long="long", short="short"):
+    """A leg pair of one switch view: poly from the long cell, stack from both."""
     poly_points, stack_points = [], []
-    for cell, (length, fingers) in (("long", LEG_LONG), ("short", LEG_SHORT)):
+    for cell, (length, fingers) in ((long, LEG_LONG), (short, LEG_SHORT)):
         poly, stack = split_points(table["v(pad)"], table[f"i(vsense_{cell})"], table[f"v(x{cell}.drain)"],
-                                   length, fingers, poly=cell == "long")
+                                   length, fingers, poly=cell == long)
         poly_points += poly
         stack_points += stack
     return fit_split(poly_points, stack_points)
 
 
-def fit_element(table):
-    """Leg 0 of the extracted array: poly and stack from its labelled drain."""
+def fit_poly(pads, currents, drains, length):
+    """Poly resistance per um of one cell at the pad voltages of the fit."""
+    poly_points, _ = split_points(pads, currents, drains, length, 1)
+    if len(poly_points) < 2:
+        raise ModelError(f"the run has no points from {POLY_FIT_MIN} to {POLY_FIT_MAX} V for the poly")
+    base, _ = fit_line([v for v, _ in poly_points], [r for _, r in poly_points])
+    if base <= 0:
+        raise ModelError(f"poly resistance per um {base} is not positive")
+    return base
+
+
+def fit_element(table, drain="xarray.xleg0_drain"):
+    """Leg 0 of the array: poly and stack from its labelled drain."""
     length, fingers = ELEMENT
-    poly_points, stack_points = split_points(table["v(pad)"], table["i(vsense)"], table["v(xarray.xleg0_drain)"],
+    poly_points, stack_points = split_points(table["v(pad)"], table["i(vsense)"], table[f"v({drain})"],
                                              length, fingers)
     return fit_split(poly_points, stack_points)
 
 
-def head_ohm(contact_ohm):
-    """One head at the corner: the drawn cuts at the technology file's resistance, scaled as the kit's rcp1."""
+def fit_bank_element(table, drain="xarray.xbank2_0_drain"):
+    """Bank bit 2 of the array, one 2.5 um unit: its poly per um from its labelled drain."""
+    return fit_poly(table["v(pad)"], table["i(vsense)"], table[f"v({drain})"], BANK_ELEMENT[0])
+
+
+def head_cuts(width):
+    """Cuts in one head of a stripe of this width, one row, as Magic's squares rule places them."""
+    room = width - 2 * CUT_INSET
+    if room < CUT:
+        raise ModelError(f"a {width} um head holds no cut")
+    return int((room + CUT_SPACING) / (CUT + CUT_SPACING) + 1e-9)
+
+
+def head_ohm(contact_ohm, cuts):
+    """One head at the corner: its cuts at the technology file's resistance, scaled as the kit's rcp1."""
     if not 0 < contact_ohm < 1e4:
         raise ModelError(f"the kit's poly contact reads {contact_ohm} ohm")
-    return CONTACT_OHM / HEAD_CONTACTS * contact_ohm / KIT_CONTACT_TYPICAL_OHM
+    if cuts < 1:
+        raise ModelError(f"a head of {cuts} cuts")
+    return CONTACT_OHM / cuts * contact_ohm / KIT_CONTACT_TYPICAL_OHM
 
 
 def wiring(table):
@@ -250,11 +295,22 @@ def write_parameters(path, values, comments=()):
             handle.write(f"{name} = {values[name]:.9e}\n")
 
 
-def write_sets(folder, values, silicon, notes):
-    """Writes the judged and the silicon parameter files in folder; returns their paths."""
-    paths = (os.path.join(folder, "model_parameters.txt"), os.path.join(folder, "model_parameters_silicon.txt"))
-    write_parameters(paths[0], values, ["extracted array"] + notes)
-    write_parameters(paths[1], silicon, ["schematic leg with heads"] + notes)
+def write_sets(folder, values, silicon, notes, view="extracted"):
+    """Writes the judged parameter file and one silicon file a switch view in folder; returns their paths.
+
+    silicon holds {switch view: values}; model_parameters_silicon.txt is
+    the drawn diffusion, model_parameters_pessimistic.txt the schematic's
+    0.29/W.
+    """
+    if sorted(silicon) != sorted(SWITCH_VIEWS):
+        raise ModelError(f"the silicon estimate needs the switch views {', '.join(SWITCH_VIEWS)}")
+    paths = {"judged": os.path.join(folder, "model_parameters.txt"),
+             "drawn": os.path.join(folder, "model_parameters_silicon.txt"),
+             "pessimistic": os.path.join(folder, "model_parameters_pessimistic.txt")}
+    write_parameters(paths["judged"], values, [f"{view} array"] + notes)
+    write_parameters(paths["drawn"], silicon["drawn"], ["drawn diffusion nrd = nrs = 0.045, with heads"] + notes)
+    write_parameters(paths["pessimistic"], silicon["pessimistic"],
+                     ["schematic nrd = nrs = 0.29/W, with heads"] + notes)
     return paths
 
 
@@ -281,8 +337,8 @@ def read_parameters(path):
     return values
 
 
-def corner_header(folder, corner):
-    """A header for a run outside signoff, from benches/corner.sh."""
+def corner_header(folder, corner, view="extracted"):
+    """A header and netlist for a run outside signoff, from benches/corner.sh; view is the array's."""
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
                        "libs.tech", "combined", "sky130.lib.spice")
     stub = os.path.join(folder, "corner_stub.sp")
@@ -295,10 +351,15 @@ def corner_header(folder, corner):
     header = os.path.join(folder, "header.spice")
     with open(header, "w") as handle:
         handle.write("\n".join(result.stdout.splitlines()[1:]) + "\n")
+    if view == "extracted":
+        paths = [os.path.join(ROOT, "build", "extracted", f"{cell}.spice") for cell in DRAWN]
+    elif view == "schematic":
+        paths = [os.path.join(ROOT, path) for path in SCHEMATICS]
+    else:
+        raise ModelError(f"no view {view}")
     netlist = os.path.join(folder, "cells.spice")
     with open(netlist, "w") as handle:
-        for cell in DRAWN:
-            path = os.path.join(ROOT, "build", "extracted", f"{cell}.spice")
+        for path in paths:
             if not os.path.isfile(path):
                 raise ModelError(f"no {path}: run make {os.path.relpath(path, ROOT)}")
             handle.write(f".include {path}\n")
@@ -348,14 +409,19 @@ def run_deck(folder, name, header, netlist, values=None):
     return text
 
 
-def parameters(folder, header, netlist):
-    """Runs the block runs in folder; returns the judged and the silicon parameters, and notes.
+def parameters(folder, header, netlist, view="extracted"):
+    """Runs the block runs in folder; returns the judged parameters, the silicon ones and notes.
 
-    The judged set takes its element from the extracted array, the view
-    that the model is compared with, and has no heads. The silicon set
-    takes the schematic leg, whose switches carry the source and drain
-    resistance of nrd and nrs, and two heads an element at the corner.
+    The judged set takes its elements from the array in view, the view
+    that the model is compared with: leg 0 for the 2 um poly and the
+    switch, bank bit 2 for the banks' 2.5 um poly; it has no heads. The
+    silicon sets, {switch view: values}, take the leg pair of each switch
+    view (the drawn diffusion, the schematic's 0.29/W), a 2.5 um schematic
+    leg, and two heads an element of each width's cuts at the corner.
     """
+    if view not in DRAINS:
+        raise ModelError(f"no view {view}")
+    leg_drain, bank_drain = DRAINS[view]
     for path in (header, netlist, os.path.join(ROOT, "build", "xschem", "becat_leg.spice"),
                  os.path.join(ROOT, "build", "layout", "becat_array_wiring.spice")):
         if not os.path.isfile(path):
@@ -363,10 +429,14 @@ def parameters(folder, header, netlist):
     run_deck(folder, "model_leg", header, netlist)
     leg = read_table(os.path.join(folder, "model_leg.txt"),
                      ["v(pad)", "i(vsense_long)", "v(xlong.drain)", "i(vsense_short)", "v(xshort.drain)",
+                      "i(vsense_long_drawn)", "v(xlong_drawn.drain)", "i(vsense_short_drawn)",
+                      "v(xshort_drawn.drain)", "i(vsense_bank)", "v(xbank.drain)",
                       "v(wire_pad)", "v(wire_zq)", "v(wire_vss)", "v(wire_vss_replica)"])
-    log = run_deck(folder, "model_element", header, netlist)
+    log = run_deck(folder, "model_element", header, netlist, {"LEG_DRAIN": leg_drain, "BANK_DRAIN": bank_drain})
     contact = read_figures(log, ["contact_ohm"])["contact_ohm"]
-    element = read_table(os.path.join(folder, "model_element.txt"), ["v(pad)", "i(vsense)", "v(xarray.xleg0_drain)"])
+    element = read_table(os.path.join(folder, "model_element.txt"), ["v(pad)", "i(vsense)", f"v({leg_drain})"])
+    bank_element = read_table(os.path.join(folder, "model_element_bank.txt"),
+                              ["v(pad)", "i(vsense)", f"v({bank_drain})"])
 
     log = run_deck(folder, "model_comparator", header, netlist)
     figures = read_figures(log, ["tap_v", "supply_v"])
@@ -375,17 +445,24 @@ def parameters(folder, header, netlist):
     common["comparator_offset"] = comparator_trip(stair["time"], stair["v(decision)"], figures["supply_v"])
     common["reference_ratio"] = figures["tap_v"] / figures["supply_v"]
 
+    bank_silicon = fit_poly(leg["v(pad)"], leg["i(vsense_bank)"], leg["v(xbank.drain)"], BANK_LONG[0])
+    heads = {"head_ohm": head_ohm(contact, head_cuts(WIDTH)),
+             "bank_head_ohm": head_ohm(contact, head_cuts(BANK_WIDTH))}
+    fits = (("judged", fit_element(element, leg_drain), fit_bank_element(bank_element, bank_drain),
+             {"head_ohm": 0.0, "bank_head_ohm": 0.0}),
+            ("drawn", fit_leg(leg, "long_drawn", "short_drawn"), bank_silicon, heads),
+            ("pessimistic", fit_leg(leg), bank_silicon, heads))
     sets = {}
     notes = []
-    for view, fit, heads in (("extracted", fit_element(element), 0.0), ("silicon", fit_leg(leg), head_ohm(contact))):
+    for name, fit, bank_ohm_per_um, head_values in fits:
         ohm_per_um, coefficient, g1, g2, residual = fit
         if residual > FIT_TOLERANCE:
-            raise ModelError(f"the {view} stack fit misses by {100 * residual:.2f}% up to {STACK_FIT_MAX} V")
-        sets[view] = dict(common, segment_ohm_per_um=ohm_per_um, segment_voltage_coefficient=coefficient,
-                          stack_g1=g1, stack_g2=g2, head_ohm=heads)
-        notes.append(f"{view}: stack fit up to {STACK_FIT_MAX} V within {100 * residual:.3f}%")
+            raise ModelError(f"the {name} stack fit misses by {100 * residual:.2f}% up to {STACK_FIT_MAX} V")
+        sets[name] = dict(common, segment_ohm_per_um=ohm_per_um, segment_voltage_coefficient=coefficient,
+                          stack_g1=g1, stack_g2=g2, bank_ohm_per_um=bank_ohm_per_um, **head_values)
+        notes.append(f"{name}: stack fit up to {STACK_FIT_MAX} V within {100 * residual:.3f}%")
     notes.append(f"fitted at vdd {figures['supply_v']:.4g} V")
-    return sets["extracted"], sets["silicon"], notes
+    return sets.pop("judged"), sets, notes
 
 
 def main(arguments):
@@ -394,6 +471,8 @@ def main(arguments):
                     "under signoff the corner is signoff's, alone --corner's")
     parser.add_argument("folder")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--view", default="extracted", choices=sorted(DRAINS),
+                        help="the array's view outside signoff (default extracted)")
     options = parser.parse_args(arguments)
     folder = os.path.abspath(options.folder)
     os.makedirs(folder, exist_ok=True)
@@ -401,16 +480,17 @@ def main(arguments):
         header = os.environ.get("SIGNOFF_HEADER")
         netlist = os.environ.get("SIGNOFF_NETLIST")
         if not header or not netlist:
-            header, netlist = corner_header(folder, options.corner)
-        values, silicon, notes = parameters(folder, header, netlist)
-        write_sets(folder, values, silicon, notes)
+            header, netlist = corner_header(folder, options.corner, options.view)
+        values, silicon, notes = parameters(folder, header, netlist, options.view)
+        write_sets(folder, values, silicon, notes, options.view)
     except ModelError as error:
         print(f"model_parameters: {error}")
         return 1
     for name in NAMES:
         print(f"{name} = {values[name]:.6g}")
-    for name in NAMES:
-        print(f"silicon {name} = {silicon[name]:.6g}")
+    for view in SWITCH_VIEWS:
+        for name in NAMES:
+            print(f"silicon {view} {name} = {silicon[view][name]:.6g}")
     return 0
 
 

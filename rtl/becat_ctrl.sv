@@ -16,12 +16,13 @@ module becat_ctrl (
 );
 
     // bank code of the typical fit, in half codes
-    // At tt the extracted array reads 50.18 ohm at code 27 with an LSB of
-    // 0.43 ohm there, so the 50 ohm setting is exact at N = 27.42, and the
-    // legs, sized for their settings at that code, are too. N is taken as
-    // 27.5, the nearest half code, so that the scaler works on whole half
-    // codes; the difference moves a scaled code by at most 0.04 code.
-    localparam int NOMINAL_HALF_CODES = 55;
+    // code(n) = N + (c - N) x 50 / (65 - n) stays inside 0 to 63 at 35 ohm
+    // (n = 30) only for 0.3N <= c <= 0.3N + 44.1. The corners' codes sit at
+    // fixed distances from N, about -16.5 at ff_cold and +20.2 at ss_hot at
+    // this LSB, plus one code of mismatch; with a code to spare,
+    // 0.3N + 1 <= c <= 0.3N + 43, N may lie within about 26.4 to 31.1. The
+    // design takes the middle, 29.
+    localparam int NOMINAL_HALF_CODES = 58;
 
     logic        input_clock;
     logic        core_clock;
@@ -211,18 +212,19 @@ module becat_ctrl (
 endmodule
 
 module becat_code_scaler #(
-    parameter int NOMINAL_HALF_CODES = 55
+    parameter int NOMINAL_HALF_CODES = 58
 ) (
     input  logic [5:0] code,
     input  logic [4:0] setting,
     output logic [5:0] scaled
 );
     // code(n) = N + (c - N) 50 / (65 - n), rounded half up, is
-    // ceil(N) + floor(25 (2c - 2N) / (65 - n)) for N a half code, so only
-    // 25 / (65 - n) needs a table. 12 fraction bits and a bias of 1/130
-    // give every code and setting exactly; a test runs all 1984 of them.
-    localparam int FRACTION = 12;
-    localparam int BIAS = ((1 << FRACTION) + 129) / 130;
+    // floor(N + 1/2) + floor(25 (2c - 2N) / (65 - n) + r), r = 0 for N a
+    // half code and 1/2 for N whole, so only 25 / (65 - n) needs a table.
+    // 13 fraction bits and a bias of 1/260 give every code and setting
+    // exactly for 2N from 49 to 98; a test runs all 1984 of them.
+    localparam int FRACTION = 13;
+    localparam int BIAS = ((1 << FRACTION) + 259) / 260;
 
     logic [FRACTION:0]          slope [32];
     logic signed [7:0]          centred;
@@ -236,7 +238,10 @@ module becat_code_scaler #(
     end
 
     assign centred = $signed({1'b0, code, 1'b0}) - 8'(NOMINAL_HALF_CODES);
-    assign product = centred * $signed({1'b0, slope[setting]}) + BIAS;
+    // r in the sum, not a localparam: the benches read the one localparam
+    // that names N
+    assign product = centred * $signed({1'b0, slope[setting]}) + BIAS
+                     + (NOMINAL_HALF_CODES % 2 == 0 ? 1 << (FRACTION - 1) : 0);
     assign whole   = 10'((NOMINAL_HALF_CODES + 1) / 2) + 10'(product >>> FRACTION);
 
     // held within 0 to 63

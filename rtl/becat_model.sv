@@ -18,7 +18,8 @@ module becat_model (
     localparam real OPEN_OHM = 1e12;
 
     // parameters from block runs
-    real segment_ohm_per_um;
+    real segment_ohm_per_um;          // 2 um poly
+    real bank_ohm_per_um;             // the banks' 2.5 um poly
     real segment_voltage_coefficient;
     real stack_g1;
     real stack_g2;
@@ -28,7 +29,8 @@ module becat_model (
     real wiring_vss_ohm;
     real wiring_zq_ohm;
     real wiring_vss_replica_ohm;
-    real head_ohm;                     // one poly contact head; 0 against the extracted array
+    real head_ohm;                     // one poly contact head, 2 um; 0 against the extracted array
+    real bank_head_ohm;                // one head of the banks' 2.5 um poly
     logic parameters_loaded = 1'b0;
 
     logic        decision = 1'b0;
@@ -58,9 +60,9 @@ module becat_model (
 
     // array composition, typed from the design, so that a slip in the
     // drawn array shows as a disagreement with the transistors
-    localparam real BASE_LENGTH = 58.460;
-    localparam real BANK_LENGTH = 55.274;
-    localparam real HALF_LENGTH = 112.163;
+    localparam real BASE_LENGTH = 72.780;
+    localparam real BANK_LENGTH = 51.020;
+    localparam real HALF_LENGTH = 81.190;
     localparam real REPLICA_LEG_LENGTH = 133.483;
 
     // leg n: (65-n)(64-n) ohm; leg 29 is two elements of this length
@@ -101,8 +103,8 @@ module becat_model (
         return index == 29 ? 2 : 1;
     endfunction
 
-    // main bank: bits 5 to 2 as 8, 4, 2, 1 bank units of 12 fingers, bit 1
-    // as 2 units in series behind 6 fingers, bit 0 as 4 behind 3
+    // main bank: bits 5 to 2 as 8, 4, 2, 1 bank units of 16 fingers, bit 1
+    // as 2 units in series behind 8 fingers, bit 0 as 4 behind 4
     function automatic int bank_elements(input int bit_index);
         case (bit_index)
             5: return 8;
@@ -122,14 +124,14 @@ module becat_model (
 
     function automatic int bank_fingers(input int bit_index);
         case (bit_index)
-            1: return 6;
-            0: return 3;
-            default: return 12;
+            1: return 8;
+            0: return 4;
+            default: return 16;
         endcase
     endfunction
 
     // replica bank: bits 5 to 3 as 4, 2, 1 strings of 4 bank units behind
-    // 3 fingers, bits 2 to 0 as 8, 16, 32 units behind 2, 1, 1 fingers
+    // 4 fingers, bits 2 to 0 as 8, 16, 32 units behind 2, 1, 1 fingers
     function automatic int trial_elements(input int bit_index);
         case (bit_index)
             5: return 4;
@@ -151,18 +153,19 @@ module becat_model (
         case (bit_index)
             2: return 2;
             1, 0: return 1;
-            default: return 3;
+            default: return 4;
         endcase
     endfunction
 
     // element equations
 
-    // one element: n segments of one length (W = 2 um), each with two
+    // one element: n segments of one length and poly width, each with two
     // contact heads, behind one stacked switch of f fingers; at node voltage
     // v its current i solves
     // v = i n (length rho (1 + coefficient v) + 2 head) + v_stack, i = f (g1 v_stack - g2 v_stack^2),
     // and is odd in v
-    function automatic real element_current(input real voltage, input int segments, input real length, input int fingers);
+    function automatic real element_current(input real voltage, input int segments, input real length,
+                                            input real ohm_per_um, input real head, input int fingers);
         real magnitude;
         real resistance;
         real slope;
@@ -170,8 +173,8 @@ module becat_model (
         real stack_voltage;
         real current;
         magnitude = voltage < 0.0 ? -voltage : voltage;
-        resistance = segments * (length * segment_ohm_per_um * (1.0 + segment_voltage_coefficient * magnitude)
-                                 + 2.0 * head_ohm);
+        resistance = segments * (length * ohm_per_um * (1.0 + segment_voltage_coefficient * magnitude)
+                                 + 2.0 * head);
         // v - v_stack = f r (g1 v_stack - g2 v_stack^2), the root that
         // goes to zero with v, in the form that holds for g2 = 0
         slope = 1.0 + fingers * resistance * stack_g1;
@@ -183,21 +186,31 @@ module becat_model (
         return voltage < 0.0 ? -current : current;
     endfunction
 
+    // 2 um poly elements, and the banks' 2.5 um ones
+    function automatic real narrow_current(input real voltage, input int segments, input real length,
+                                           input int fingers);
+        return element_current(voltage, segments, length, segment_ohm_per_um, head_ohm, fingers);
+    endfunction
+
+    function automatic real bank_current(input real voltage, input int segments, input int fingers);
+        return element_current(voltage, segments, BANK_LENGTH, bank_ohm_per_um, bank_head_ohm, fingers);
+    endfunction
+
     // current of the main network at the array's own pad-to-vss voltage
     function automatic real network_current(input real voltage, input logic network_on, input logic [29:0] network_legs,
                                             input logic [5:0] network_code);
         real total;
         total = 0.0;
         if (network_on) begin
-            total += 16 * element_current(voltage, 1, BASE_LENGTH, 12);
-            total += element_current(voltage, 4, HALF_LENGTH, 2);
+            total += 16 * narrow_current(voltage, 1, BASE_LENGTH, 9);
+            total += narrow_current(voltage, 4, HALF_LENGTH, 2);
             for (int index = 0; index < 30; index++)
                 if (network_legs[index])
-                    total += leg_elements(index) * element_current(voltage, 1, leg_length(index), leg_fingers(index));
+                    total += leg_elements(index) * narrow_current(voltage, 1, leg_length(index), leg_fingers(index));
             for (int bit_index = 0; bit_index < 6; bit_index++)
                 if (network_code[bit_index])
                     total += bank_elements(bit_index)
-                             * element_current(voltage, bank_segments(bit_index), BANK_LENGTH, bank_fingers(bit_index));
+                             * bank_current(voltage, bank_segments(bit_index), bank_fingers(bit_index));
         end
         return total;
     endfunction
@@ -206,12 +219,12 @@ module becat_model (
     // setting's base and legs at 8 times the impedance, and the bank's copy
     function automatic real replica_current(input real voltage, input logic [5:0] trial_code);
         real total;
-        total = 6 * element_current(voltage, 3, BASE_LENGTH, 4);
-        total += 4 * element_current(voltage, 2, REPLICA_LEG_LENGTH, 3);
+        total = 6 * narrow_current(voltage, 3, BASE_LENGTH, 3);
+        total += 4 * narrow_current(voltage, 2, REPLICA_LEG_LENGTH, 3);
         for (int bit_index = 0; bit_index < 6; bit_index++)
             if (trial_code[bit_index])
                 total += trial_elements(bit_index)
-                         * element_current(voltage, trial_segments(bit_index), BANK_LENGTH, trial_fingers(bit_index));
+                         * bank_current(voltage, trial_segments(bit_index), trial_fingers(bit_index));
         return total;
     endfunction
 
@@ -350,7 +363,7 @@ module becat_model (
         return index == text.len();
     endfunction
 
-    localparam int PARAMETERS = 11;
+    localparam int PARAMETERS = 13;
 
     function automatic string parameter_name(input int index);
         case (index)
@@ -364,7 +377,9 @@ module becat_model (
             7: return "wiring_vss_ohm";
             8: return "wiring_zq_ohm";
             9: return "wiring_vss_replica_ohm";
-            default: return "head_ohm";
+            10: return "head_ohm";
+            11: return "bank_ohm_per_um";
+            default: return "bank_head_ohm";
         endcase
     endfunction
 
@@ -433,10 +448,12 @@ module becat_model (
         wiring_zq_ohm = values[8];
         wiring_vss_replica_ohm = values[9];
         head_ohm = values[10];
-        if (segment_ohm_per_um <= 0.0 || stack_g1 <= 0.0)
-            $fatal(1, "becat_model: %s: segment_ohm_per_um and stack_g1 must be positive", path);
-        if (head_ohm < 0.0)
-            $fatal(1, "becat_model: %s: head_ohm must not be negative", path);
+        bank_ohm_per_um = values[11];
+        bank_head_ohm = values[12];
+        if (segment_ohm_per_um <= 0.0 || bank_ohm_per_um <= 0.0 || stack_g1 <= 0.0)
+            $fatal(1, "becat_model: %s: segment_ohm_per_um, bank_ohm_per_um and stack_g1 must be positive", path);
+        if (head_ohm < 0.0 || bank_head_ohm < 0.0)
+            $fatal(1, "becat_model: %s: head_ohm and bank_head_ohm must not be negative", path);
         parameters_loaded = 1'b1;
     end
 

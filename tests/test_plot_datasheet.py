@@ -116,10 +116,10 @@ class SettingsTable(unittest.TestCase):
             plot_datasheet.settings_table(tables)
 
 
-def silicon_folder(folder, log, errors):
+def silicon_folder(folder, log, errors, name="model_silicon.csv"):
     with open(os.path.join(folder, "command.log"), "w") as handle:
         handle.write(log)
-    with open(os.path.join(folder, "model_silicon.csv"), "w") as handle:
+    with open(os.path.join(folder, name), "w") as handle:
         handle.write("setting,code,silicon_ohm,error_pct\n")
         for setting, error in errors.items():
             handle.write(f"{setting},27,{(65 - setting) * (1 + error / 100):.6f},{error}\n")
@@ -127,7 +127,8 @@ def silicon_folder(folder, log, errors):
 
 
 class Silicon(unittest.TestCase):
-    LOG = "error_ohm = 0.01\ntransistor_code = 55\nsilicon_code = 62\nsilicon_worst_error_pct = 8.1\n"
+    LOG = ("error_ohm = 0.01\ntransistor_code = 55\nsilicon_code = 62\nsilicon_worst_error_pct = 8.1\n"
+           "silicon_pessimistic_code = 63\n")
 
     def test_known_answer(self):
         errors = {setting: 0.1 * setting for setting in range(31)}
@@ -136,6 +137,33 @@ class Silicon(unittest.TestCase):
         self.assertEqual((code, transistor_code), (62, 55))
         self.assertAlmostEqual(read[30], 3.0, delta=1e-9)
         self.assertAlmostEqual(read[0], 0.0, delta=1e-9)
+
+    def test_pessimistic_view(self):
+        # its own file and code, not the drawn view's
+        drawn = {setting: 0.1 * setting for setting in range(31)}
+        pessimistic = {setting: -0.2 * setting for setting in range(31)}
+        with tempfile.TemporaryDirectory() as folder:
+            silicon_folder(folder, self.LOG, drawn)
+            silicon_folder(folder, self.LOG, pessimistic, "model_silicon_pessimistic.csv")
+            code, transistor_code, read = plot_datasheet.read_silicon(folder, "pessimistic")
+            self.assertEqual(plot_datasheet.read_silicon(folder, "drawn")[0], 62)
+        self.assertEqual((code, transistor_code), (63, 55))
+        self.assertAlmostEqual(read[30], -6.0, delta=1e-9)
+
+    def test_pessimistic_file_missing(self):
+        errors = {setting: 0.0 for setting in range(31)}
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(PlotError):
+            plot_datasheet.read_silicon(silicon_folder(folder, self.LOG, errors), "pessimistic")
+
+    def test_pessimistic_code_missing(self):
+        errors = {setting: 0.0 for setting in range(31)}
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(PlotError):
+            plot_datasheet.read_silicon(silicon_folder(folder, "transistor_code = 55\nsilicon_code = 62\n", errors,
+                                                       "model_silicon_pessimistic.csv"), "pessimistic")
+
+    def test_unknown_view_fails(self):
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(PlotError):
+            plot_datasheet.read_silicon(folder, "schematic")
 
     def test_missing_setting(self):
         errors = {setting: 0.0 for setting in range(30)}
@@ -150,6 +178,55 @@ class Silicon(unittest.TestCase):
     def test_missing_files(self):
         with tempfile.TemporaryDirectory() as folder, self.assertRaises(PlotError):
             plot_datasheet.read_silicon(folder)
+
+
+class SiliconTable(unittest.TestCase):
+
+    def estimates(self):
+        drawn = {setting: 0.0 for setting in range(31)}
+        drawn[0], drawn[15], drawn[30] = 1.25, -0.5, 2.0
+        pessimistic = dict(drawn)
+        pessimistic[4] = -3.5
+        return {corner: {"drawn": (31, 29, dict(drawn)), "pessimistic": (33, 29, dict(pessimistic))}
+                for corner in plot_datasheet.CORNERS}
+
+    def rows(self, estimates):
+        text = plot_datasheet.silicon_table(estimates)
+        return {line.split(",")[0].strip(): [cell.strip() for cell in line.split(",")]
+                for line in text.splitlines() if line.startswith("   ") and not line.strip().startswith(":")}
+
+    def test_known_answer(self):
+        rows = self.rows(self.estimates())
+        self.assertEqual(sorted(rows), sorted(plot_datasheet.CORNERS))
+        # corner, extracted code, then drawn: code, 65, 50, 35 ohm, worst; then 0.29/W: code, worst
+        self.assertEqual(rows["tt"], ["tt", "29", "31", "+1.25", "-0.50", "+2.00", "30", "+2.00", "33", "4", "-3.50"])
+
+    def test_worst_in_both_orders(self):
+        for first, last in ((4, 20), (20, 4)):
+            estimates = self.estimates()
+            errors = estimates["ss_hot"]["pessimistic"][2]
+            errors[first], errors[last] = -4.5, 4.0
+            row = self.rows(estimates)["ss_hot"]
+            self.assertEqual(row[-2:], [str(first), "-4.50"])
+
+    def test_missing_view_fails(self):
+        estimates = self.estimates()
+        del estimates["ff_cold"]["pessimistic"]
+        with self.assertRaises(PlotError):
+            plot_datasheet.silicon_table(estimates)
+
+    def test_missing_corner_fails(self):
+        estimates = self.estimates()
+        del estimates["tt"]
+        with self.assertRaises(PlotError):
+            plot_datasheet.silicon_table(estimates)
+
+    def test_views_apart_on_the_extracted_code_fail(self):
+        estimates = self.estimates()
+        code, _, errors = estimates["tt"]["pessimistic"]
+        estimates["tt"]["pessimistic"] = (code, 30, errors)
+        with self.assertRaises(PlotError):
+            plot_datasheet.silicon_table(estimates)
 
 
 if __name__ == "__main__":

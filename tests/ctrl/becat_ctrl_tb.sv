@@ -341,6 +341,16 @@ module becat_ctrl_tb;
             check(scaled(5'd30, 6'd9) == 6'd1 && scaled(5'd31, 6'd8) == 6'd0, "formula at 35 ohm, low end");
             check(scaled(5'd0, 6'd0) == 6'd6 && scaled(5'd0, 6'd63) == 6'd55, "formula at 65 ohm");
         end
+        // and for N = 29: 35 ohm at code 52 is 61.86, its window starts at
+        // 0.3N = 8.7, 65 ohm at code 0 is 6.69, and 40 ohm at codes 31 and
+        // 27 is 31.5 and 26.5, both rounded up
+        if (NOMINAL_HALF_CODES == 58) begin
+            check(scaled(5'd15, 6'd40) == 6'd40 && scaled(5'd0, 6'd29) == 6'd29, "formula at 50 ohm");
+            check(scaled(5'd30, 6'd52) == 6'd62 && scaled(5'd30, 6'd53) == 6'd63, "formula at 35 ohm");
+            check(scaled(5'd30, 6'd10) == 6'd2 && scaled(5'd31, 6'd9) == 6'd0, "formula at 35 ohm, low end");
+            check(scaled(5'd0, 6'd0) == 6'd7 && scaled(5'd0, 6'd63) == 6'd55, "formula at 65 ohm");
+            check(scaled(5'd25, 6'd31) == 6'd32 && scaled(5'd25, 6'd27) == 6'd27, "formula at 40 ohm, halves");
+        end
 
         // reset with clk running
         #(3.3 * PERIOD);

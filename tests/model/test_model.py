@@ -71,20 +71,71 @@ class LegFit(unittest.TestCase):
             model_parameters.read_table(case("model_leg_nothing.txt"), LEG_COLUMNS)
 
 
-def element_table(rho, g1, g2, top=1.8, step=0.025):
-    """Leg 0 of the array as a run would record it: one segment of rho ohm/um behind 5 fingers."""
-    length, fingers = model_parameters.ELEMENT
+def cell_columns(rho, g1, g2, length, fingers, top=1.8, step=0.025):
+    """Pad, current and drain of one cell as a run would record them: one segment of rho ohm/um behind f fingers."""
     resistance = rho * length
-    table = {"v(pad)": [], "i(vsense)": [], "v(xarray.xleg0_drain)": []}
+    pads, currents, drains = [], [], []
     for index in range(int(round(top / step)) + 1):
         pad = index * step
         # (pad - v) / R = f (g1 v - g2 v^2), the root that goes to zero with pad
         a, b, c = fingers * g2 * resistance, -(1 + fingers * g1 * resistance), pad
         drain = (-b - (b * b - 4 * a * c) ** 0.5) / (2 * a) if a else pad / -b
-        table["v(pad)"].append(pad)
-        table["i(vsense)"].append((pad - drain) / resistance)
-        table["v(xarray.xleg0_drain)"].append(drain)
+        pads.append(pad)
+        currents.append((pad - drain) / resistance)
+        drains.append(drain)
+    return pads, currents, drains
+
+
+def element_table(rho, g1, g2, top=1.8, step=0.025, element=model_parameters.ELEMENT,
+                  drain="xarray.xleg0_drain"):
+    """Leg 0 of the array (or another element) as a run would record it."""
+    pads, currents, drains = cell_columns(rho, g1, g2, *element, top, step)
+    return {"v(pad)": pads, "i(vsense)": currents, f"v({drain})": drains}
+
+
+def leg_table(cells):
+    """The leg run's cells, {name: (rho, g1, g2, length, fingers)}, as model_leg.sp records them."""
+    table = {}
+    for name, figures in cells.items():
+        pads, currents, drains = cell_columns(*figures)
+        table["v(pad)"] = pads
+        table[f"i(vsense_{name})"] = currents
+        table[f"v(x{name}.drain)"] = drains
     return table
+
+
+class SwitchViews(unittest.TestCase):
+    # the schematic pair at g1 1.1 mS, the drawn pair at 1.4 mS a finger,
+    # and the 2.5 um poly at 19.7 ohm/um
+
+    def table(self):
+        long, short = model_parameters.LEG_LONG, model_parameters.LEG_SHORT
+        return leg_table({"long": (24.8, 1.1e-3, 5e-4) + long, "short": (24.8, 1.1e-3, 5e-4) + short,
+                          "long_drawn": (24.8, 1.4e-3, 8e-4) + long, "short_drawn": (24.8, 1.4e-3, 8e-4) + short,
+                          "bank": (19.7, 1.1e-3, 5e-4) + model_parameters.BANK_LONG})
+
+    def test_each_view_its_own_switch(self):
+        table = self.table()
+        _, _, g1, g2, _ = model_parameters.fit_leg(table)
+        self.assertAlmostEqual(g1, 1.1e-3, delta=1e-9)
+        self.assertAlmostEqual(g2, 5e-4, delta=1e-7)
+        ohm_per_um, _, g1, g2, residual = model_parameters.fit_leg(table, "long_drawn", "short_drawn")
+        self.assertAlmostEqual(ohm_per_um, 24.8, delta=1e-6)
+        self.assertAlmostEqual(g1, 1.4e-3, delta=1e-9)
+        self.assertAlmostEqual(g2, 8e-4, delta=1e-7)
+        self.assertLess(residual, 1e-6)
+
+    def test_bank_poly(self):
+        table = self.table()
+        ohm_per_um = model_parameters.fit_poly(table["v(pad)"], table["i(vsense_bank)"], table["v(xbank.drain)"],
+                                               model_parameters.BANK_LONG[0])
+        self.assertAlmostEqual(ohm_per_um, 19.7, delta=1e-6)
+
+    def test_missing_drawn_cell_fails(self):
+        table = self.table()
+        del table["v(xshort_drawn.drain)"]
+        with self.assertRaises(KeyError):
+            model_parameters.fit_leg(table, "long_drawn", "short_drawn")
 
 
 class ElementFit(unittest.TestCase):
@@ -112,28 +163,90 @@ class ElementFit(unittest.TestCase):
         with self.assertRaises(ModelError):
             model_parameters.read_table(case("model_leg.txt"), ["v(pad)", "i(vsense)", "v(xarray.xleg0_drain)"])
 
+    def test_schematic_drain(self):
+        leg, _ = model_parameters.DRAINS["schematic"]
+        ohm_per_um, _, g1, _, _ = model_parameters.fit_element(element_table(24.8, 1.1e-3, 5e-4, drain=leg), leg)
+        self.assertAlmostEqual(ohm_per_um, 24.8, delta=1e-6)
+        self.assertAlmostEqual(g1, 1.1e-3, delta=1e-9)
+
+
+class BankElementFit(unittest.TestCase):
+    # bank bit 2: one 51 um unit of 2.5 um poly behind 16 fingers
+
+    def table(self, rho, top=1.8):
+        return element_table(rho, 1.1e-3, 5e-4, top=top, element=model_parameters.BANK_ELEMENT,
+                             drain="xarray.xbank2_0_drain")
+
+    def test_known_answer(self):
+        self.assertAlmostEqual(model_parameters.fit_bank_element(self.table(19.7)), 19.7, delta=1e-6)
+
+    def test_no_poly_points_fail(self):
+        with self.assertRaises(ModelError):
+            model_parameters.fit_bank_element(self.table(19.7, top=0.15))
+
+    def test_leg_drain_fails(self):
+        with self.assertRaises(KeyError):
+            model_parameters.fit_bank_element(element_table(19.7, 1.1e-3, 5e-4))
+
 
 class Heads(unittest.TestCase):
 
+    def test_cuts(self):
+        # 0.17 um cuts at 0.17 um in the width less 0.08 um each side:
+        # 1.84 um holds 5, 2.34 um 7, 0.84 um 2
+        self.assertEqual(model_parameters.head_cuts(2.0), 5)
+        self.assertEqual(model_parameters.head_cuts(2.5), 7)
+        self.assertEqual(model_parameters.head_cuts(1.0), 2)
+
+    def test_no_room_fails(self):
+        with self.assertRaises(ModelError):
+            model_parameters.head_cuts(0.3)
+
     def test_typical(self):
-        # five cuts of 152 ohm in parallel at the kit's typical contact
-        self.assertAlmostEqual(model_parameters.head_ohm(145.28), 30.4, delta=1e-9)
+        # five cuts of 152 ohm in parallel at the kit's typical contact, and seven
+        self.assertAlmostEqual(model_parameters.head_ohm(145.28, 5), 30.4, delta=1e-9)
+        self.assertAlmostEqual(model_parameters.head_ohm(145.28, 7), 152 / 7, delta=1e-9)
 
     def test_corner_scales(self):
-        self.assertAlmostEqual(model_parameters.head_ohm(2 * 145.28), 60.8, delta=1e-9)
-        self.assertAlmostEqual(model_parameters.head_ohm(145.28 / 2), 15.2, delta=1e-9)
+        self.assertAlmostEqual(model_parameters.head_ohm(2 * 145.28, 5), 60.8, delta=1e-9)
+        self.assertAlmostEqual(model_parameters.head_ohm(145.28 / 2, 5), 15.2, delta=1e-9)
 
     def test_garbled_contact_fails(self):
         for contact in (0.0, -145.28, 1e9):
             with self.subTest(contact=contact), self.assertRaises(ModelError):
-                model_parameters.head_ohm(contact)
+                model_parameters.head_ohm(contact, 5)
+
+    def test_no_cuts_fail(self):
+        with self.assertRaises(ModelError):
+            model_parameters.head_ohm(145.28, 0)
+
+
+def head_cuts_by_width(path):
+    """{head width in um: set of cut counts} of the drawn array's resistor heads."""
+    layout = heads.db.Layout()
+    layout.read(path)
+    cell = layout.top_cell()
+    bodies = heads.region(layout, cell, heads.RESISTOR).merged()
+    poly = heads.region(layout, cell, heads.POLY)
+    cuts = heads.region(layout, cell, heads.LICON) & poly
+    found = {}
+    for head in (poly - bodies).merged().interacting(bodies).each():
+        width = round(head.bbox().width() * layout.dbu, 3)
+        found.setdefault(width, set()).add(cuts.interacting(heads.db.Region(head)).count())
+    return found
 
 
 class DrawnHeads(unittest.TestCase):
 
     def test_drawn_array_has_the_model_count(self):
-        # the head term takes this count; fails while the array is not drawn
-        self.assertEqual(set(heads.read_head_cuts(ARRAY_LAYOUT)), {model_parameters.HEAD_CONTACTS})
+        # the head term takes the squares rule's count at each width; fails
+        # while the array is not drawn
+        if not os.path.isfile(ARRAY_LAYOUT):
+            self.fail(f"no layout {ARRAY_LAYOUT}")
+        found = head_cuts_by_width(ARRAY_LAYOUT)
+        self.assertTrue(set(found) <= {model_parameters.WIDTH, model_parameters.BANK_WIDTH}, found)
+        for width, counts in found.items():
+            self.assertEqual(counts, {model_parameters.head_cuts(width)}, width)
 
 
 class SettingErrors(unittest.TestCase):
@@ -207,11 +320,11 @@ class RunOutput(unittest.TestCase):
         self.assertEqual((codes[0], codes[15], codes[30]), (27, 27, 27))
 
     def test_codes_known_answer(self):
-        # code 5 at N = 27.5, as ff_cold calibrates: code(n) runs 10 to 0
+        # code 5 at N = 29: code(n) runs 11 to 0
         code, codes, _ = model.parse_run(self.read("model_array_log_scaled.txt"), "array", "transistor_code")
         self.assertEqual(code, 5)
-        self.assertEqual((codes[0], codes[15], codes[29], codes[30]), (10, 5, 0, 0))
-        model.check_scaled(code, codes, 55, "array")
+        self.assertEqual((codes[0], codes[15], codes[29], codes[30]), (11, 5, 0, 0))
+        model.check_scaled(code, codes, 58, "array")
 
     def test_missing_setting(self):
         with self.assertRaises(ModelError):
@@ -258,7 +371,7 @@ class RunOutput(unittest.TestCase):
 class NominalCode(unittest.TestCase):
 
     def test_design(self):
-        self.assertEqual(model.nominal_half_codes(), 55)
+        self.assertEqual(model.nominal_half_codes(), 58)
 
     def test_known_answer(self):
         # the case gives 57 beside a scaler parameter of 55, which is not the source
@@ -310,12 +423,21 @@ class ScaledCode(unittest.TestCase):
         self.assertEqual(model.scaled_code(10, 30, 56), 2)
         self.assertEqual(model.scaled_code(46, 30, 56), 54)
 
+    def test_whole_nominal(self):
+        # N = 29: 29 - 24 x 50 / 65 = 10.54 and 29 + 23 x 50 / 35 = 61.86;
+        # at 40 ohm codes 31 and 27 give 31.5 and 26.5, both rounded up
+        self.assertEqual(model.scaled_code(5, 0, 58), 11)
+        self.assertEqual(model.scaled_code(52, 30, 58), 62)
+        self.assertEqual(model.scaled_code(31, 25, 58), 32)
+        self.assertEqual(model.scaled_code(27, 25, 58), 27)
+
     def test_every_code_against_fractions(self):
-        for code in range(64):
-            for setting in range(31):
-                exact = Fraction(55, 2) + (code - Fraction(55, 2)) * 50 / (65 - setting)
-                rounded = min(max(math.floor(exact + Fraction(1, 2)), 0), 63)
-                self.assertEqual(model.scaled_code(code, setting, 55), rounded, (code, setting))
+        for half in (55, 58):
+            for code in range(64):
+                for setting in range(31):
+                    exact = Fraction(half, 2) + (code - Fraction(half, 2)) * 50 / (65 - setting)
+                    rounded = min(max(math.floor(exact + Fraction(1, 2)), 0), 63)
+                    self.assertEqual(model.scaled_code(code, setting, half), rounded, (half, code, setting))
 
     def test_run_off_code_n_fails(self):
         codes = {setting: model.scaled_code(22, setting, 55) for setting in range(31)}
@@ -420,6 +542,47 @@ class ParameterFile(unittest.TestCase):
         with self.assertRaises(ModelError):
             model_parameters.read_parameters(case("model_parameters_garbled.txt"))
 
+    def test_sets(self):
+        values = model_parameters.read_parameters(case("model_parameters.txt"))
+        drawn = dict(values, stack_g1=1.4e-3, head_ohm=30.4, bank_head_ohm=21.7)
+        pessimistic = dict(values, stack_g1=1.1e-3, head_ohm=30.4, bank_head_ohm=21.7)
+        with tempfile.TemporaryDirectory() as folder:
+            paths = model_parameters.write_sets(folder, values, {"drawn": drawn, "pessimistic": pessimistic}, [])
+            self.assertEqual(model_parameters.read_parameters(paths["judged"]), values)
+            self.assertEqual(model_parameters.read_parameters(paths["drawn"])["stack_g1"], 1.4e-3)
+            self.assertEqual(model_parameters.read_parameters(paths["pessimistic"])["stack_g1"], 1.1e-3)
+            self.assertEqual(os.path.basename(paths["drawn"]), "model_parameters_silicon.txt")
+
+    def test_sets_need_both_switch_views(self):
+        values = model_parameters.read_parameters(case("model_parameters.txt"))
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(ModelError):
+            model_parameters.write_sets(folder, values, {"drawn": values}, [])
+
+
+class SiliconFile(unittest.TestCase):
+    # written by the bench for each switch view, read by the datasheet script
+
+    def test_round_trip(self):
+        specification = importlib.util.spec_from_file_location(
+            "plot_datasheet", os.path.join(ROOT, "scripts", "plot_datasheet.py"))
+        plot = importlib.util.module_from_spec(specification)
+        specification.loader.exec_module(plot)
+        codes = {setting: 30 for setting in range(31)}
+        ohms = {setting: 65.0 - setting for setting in range(31)}
+        errors = {setting: 0.25 * setting - 1.0 for setting in range(31)}
+        with tempfile.TemporaryDirectory() as folder:
+            for switch in model_parameters.SWITCH_VIEWS:
+                model.write_silicon_csv(os.path.join(folder, model.SILICON_FILES[switch]), codes, ohms, errors)
+            with open(os.path.join(folder, "command.log"), "w") as handle:
+                handle.write("transistor_code = 29\nsilicon_code = 31\nsilicon_pessimistic_code = 32\n")
+            self.assertEqual(plot.read_silicon(folder, "drawn"), (31, 29, errors))
+            self.assertEqual(plot.read_silicon(folder, "pessimistic"), (32, 29, errors))
+
+    def test_missing_setting_fails(self):
+        codes = {setting: 30 for setting in range(30)}
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(ModelError):
+            model.write_silicon_csv(os.path.join(folder, "model_silicon.csv"), codes, codes, codes)
+
 
 def design_lengths():
     """Segment lengths from the design's .param lines, for the known answer."""
@@ -434,9 +597,11 @@ def design_lengths():
 
 class Model(unittest.TestCase):
     # With switches of 1 kS a finger and no wiring every element is its
-    # poly alone, so the network is a sum of conductances of n L 24.8 ohm.
+    # poly alone, so the network is a sum of conductances of n L 24.8 ohm,
+    # and of n L 19.7 ohm in the banks' 2.5 um poly.
 
     RHO = 24.8
+    BANK_RHO = 19.7
 
     @classmethod
     def setUpClass(cls):
@@ -460,11 +625,13 @@ class Model(unittest.TestCase):
                 figures[words[0]] = float(words[2])
         return result, figures
 
-    def conductances(self, head=0.0):
+    def conductances(self, head=0.0, bank_head=0.0):
         lengths = design_lengths()
 
         # a segment of the group's length with its two heads
         def segment(name):
+            if name == "bank":
+                return lengths[name] * self.BANK_RHO + 2 * bank_head
             return lengths[name] * self.RHO + 2 * head
 
         main = 16 / segment("base") + 1 / (4 * segment("half"))
@@ -477,16 +644,19 @@ class Model(unittest.TestCase):
         return main, legs, bank, replica, trial
 
     def test_known_answer(self):
-        self.known_answer("model_parameters.txt", 0.0)
+        self.known_answer("model_parameters.txt", 0.0, 0.0)
 
     def test_known_answer_with_heads(self):
-        self.known_answer("model_parameters_heads.txt", 30.0)
+        self.known_answer("model_parameters_heads.txt", 30.0, 21.0)
 
     def test_negative_head_fails(self):
-        self.assert_fatal(case("model_parameters_negative_head.txt"), "head_ohm must not be negative")
+        self.assert_fatal(case("model_parameters_negative_head.txt"), "must not be negative")
 
-    def known_answer(self, parameters, head, external=400.0):
-        main, legs, bank, replica, trial = self.conductances(head)
+    def test_negative_bank_head_fails(self):
+        self.assert_fatal(case("model_parameters_negative_bank_head.txt"), "must not be negative")
+
+    def known_answer(self, parameters, head, bank_head, external=400.0):
+        main, legs, bank, replica, trial = self.conductances(head, bank_head)
         result, figures = self.run_model(case(parameters), external)
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         self.assertAlmostEqual(figures["replica_ohm_0"], 1 / replica, delta=1e-3)
@@ -516,16 +686,21 @@ class Model(unittest.TestCase):
         self.assertEqual(figures["powerdown_ohm"], 1e12)
         return code, figures
 
+    def test_code_at_400(self):
+        # the design's lengths with these parameters calibrate to 25
+        code, _ = self.known_answer("model_parameters.txt", 0.0, 0.0)
+        self.assertEqual(code, 25)
+
     def test_code_n_apart_from_the_code(self):
-        # 450 ohm calibrates to 10 with these parameters: code(n) is 14 at
+        # 480 ohm calibrates to 11 with these parameters: code(n) is 15 at
         # 65 ohm and 3 at 35 ohm, so a bank left at the code fails
-        code, figures = self.known_answer("model_parameters.txt", 0.0, external=450.0)
-        self.assertEqual(code, 10)
-        self.assertEqual((figures["bank_0"], figures["bank_15"], figures["bank_30"]), (14, 10, 3))
+        code, figures = self.known_answer("model_parameters.txt", 0.0, 0.0, external=480.0)
+        self.assertEqual(code, 11)
+        self.assertEqual((figures["bank_0"], figures["bank_15"], figures["bank_30"]), (15, 11, 3))
 
     def test_setting_follows_on_the_third_edge(self):
         # 30 is held with clk stopped, then 15 is taken on the third edge
-        _, figures = self.known_answer("model_parameters.txt", 0.0)
+        _, figures = self.known_answer("model_parameters.txt", 0.0, 0.0)
         self.assertEqual(figures["stopped_ohm"], figures["setting_30"])
         self.assertEqual(figures["edge_2_ohm"], figures["setting_30"])
         self.assertEqual(figures["edge_3_ohm"], figures["setting_15"])
@@ -536,15 +711,15 @@ class Model(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         self.assertEqual(figures["code"], 0)
         self.assertEqual(figures["range_error"], 1)
-        # code(n) of 0: 27.5 - 27.5 x 50 / 65 = 6.35 at 65 ohm, clamped at 35 ohm
-        self.assertEqual((figures["bank_0"], figures["bank_15"], figures["bank_30"]), (6, 0, 0))
+        # code(n) of 0: 29 - 29 x 50 / 65 = 6.69 at 65 ohm, clamped at 35 ohm
+        self.assertEqual((figures["bank_0"], figures["bank_15"], figures["bank_30"]), (7, 0, 0))
 
     def test_shorted_resistor_ends_at_code_63(self):
         result, figures = self.run_model(case("model_parameters.txt"), external=0)
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         self.assertEqual(figures["code"], 63)
         self.assertEqual(figures["range_error"], 1)
-        # 27.5 + 35.5 x 50 / 65 = 54.81 at 65 ohm, clamped at 35 ohm
+        # 29 + 34 x 50 / 65 = 55.15 at 65 ohm, clamped at 35 ohm
         self.assertEqual((figures["bank_0"], figures["bank_15"], figures["bank_30"]), (55, 63, 63))
 
     def assert_fatal(self, parameters, words):
