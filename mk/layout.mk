@@ -30,11 +30,12 @@ build/layout/becat_array.gds build/layout/becat_array_wiring.spice &: layout/bec
 	@grep -q '^area = ' build/layout/becat_array.log && test -s build/layout/becat_array.gds && \
 	  test -s build/layout/becat_array_wiring.spice || { echo "layout: see build/layout/becat_array.log"; exit 1; }
 
-# LVS match and the extracted array as signoff simulates it, in seconds
+# LVS match and Magic's extracted array, in seconds; the merge of its
+# parallel fingers is the netlist that the benches simulate
 layout-extract: build/extracted/becat_array.spice
 
 build/extracted/becat_array.spice: build/layout/becat_array.gds build/schematic/becat_array.spice
-	signoff extract signoff/becat_array.toml becat_array
+	signoff extract -D extracted= signoff/becat_array.toml becat_array
 
 layout-picture: build/layout/becat_array.gds build/layout/becat_reference.gds build/layout/becat_comparator.gds \
                 build/layout/becat_driver.gds scripts/plot_layout.py
