@@ -280,7 +280,11 @@ def main(arguments):
             check_scaled(code, codes, half, name)
             estimates[switch] = (code, codes, ohms, setting_errors(ohms))
 
-        log = model_parameters.run_deck(folder, "model_array", header, netlist, {"NOMINAL_HALF_CODES": half})
+        # the array's search decides as the model does, on the comparator's
+        # offset and the reference's ratio from their block runs
+        decision = {"NOMINAL_HALF_CODES": half, "REFERENCE_RATIO": f"{values['reference_ratio']:.9g}",
+                    "COMPARATOR_OFFSET": f"{values['comparator_offset']:.9g}"}
+        log = model_parameters.run_deck(folder, "model_array", header, netlist, decision)
         if "failed operating points" in log:
             raise ModelError(f"the array run has failed operating points, see {folder}/model_array.log")
         transistor_code, transistor_codes, transistor_ohms = parse_run(log, "array", "transistor_code")

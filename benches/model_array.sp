@@ -63,14 +63,18 @@ xarray pad_array zq_array base leg29 leg28 leg27 leg26 leg25 leg24 leg23 leg22 l
 * with klu
 .option klu
 
-* measurements: the search as benches/array.sp makes it, an ideal decision
-* at vdd/2 (zq above, replica too resistive, keeps the bit); then the pad
-* at each setting 0 to 30 with the main bank at code(n) of that code
+* measurements: the search as benches/array.sp makes it, with the decision
+* the model takes (zq above the reference's ratio of vdd plus the
+* comparator's offset, both from their block runs: replica too resistive,
+* keeps the bit); then the pad at each setting 0 to 30 with the main bank
+* at code(n) of that code
 .control
 set num_threads=1
 set numdgt=10
 * N in half codes, from becat_ctrl's NOMINAL_HALF_CODES through model.py
 let half = $NOMINAL_HALF_CODES
+let reference_ratio = $REFERENCE_RATIO
+let comparator_offset = $COMPARATOR_OFFSET
 save v(vdd) v(zq) v(pad) i(vpad)
 op
 let supply = v(vdd)
@@ -92,7 +96,7 @@ foreach bit 5 4 3 2 1 0
   end
   let trial = code + 2^$bit
   echo "trial $&trial zq $&zq_level"
-  if zq_level > supply / 2
+  if zq_level > reference_ratio * supply + comparator_offset
     let code = trial
   else
     alter vtrial$bit dc = 0

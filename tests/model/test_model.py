@@ -498,10 +498,19 @@ class DeckValues(unittest.TestCase):
         with self.assertRaises(ModelError):
             model_parameters.fill_deck("title\nlet half = $NOMINAL_HALF_CODES\n", "/h", "/n")
 
-    def test_array_deck_takes_nominal(self):
+    def test_array_deck_takes_nominal_and_decision(self):
         with open(os.path.join(ROOT, "benches", "model_array.sp")) as handle:
-            text = model_parameters.fill_deck(handle.read(), "/h", "/n", {"NOMINAL_HALF_CODES": 55})
+            text = model_parameters.fill_deck(handle.read(), "/h", "/n", {
+                "NOMINAL_HALF_CODES": 55, "REFERENCE_RATIO": 0.4998, "COMPARATOR_OFFSET": 0.0015})
         self.assertIn("let half = 55\n", text)
+        self.assertIn("let reference_ratio = 0.4998\n", text)
+        self.assertIn("let comparator_offset = 0.0015\n", text)
+
+    def test_array_deck_without_decision_fails(self):
+        with open(os.path.join(ROOT, "benches", "model_array.sp")) as handle:
+            text = handle.read()
+        with self.assertRaises(ModelError):
+            model_parameters.fill_deck(text, "/h", "/n", {"NOMINAL_HALF_CODES": 55})
 
 
 class Comparison(unittest.TestCase):
