@@ -39,14 +39,14 @@ test: build
 # The macro's run takes most of the time and leaves cores idle in its
 # serial steps, so the drawn blocks' runs go one after another beside it.
 # Every run goes on after another has failed; each log is printed whole.
-# The macro's run takes six cores and the blocks' runs two, eight in all:
+# The macro's run takes five cores and the blocks' runs two, seven in all:
 # whole-macro runs are bound by memory, and ten of them on eight cores took
 # 1.7 times the CPU time of one run alone.
 BLOCK_CONFIGURATIONS := $(filter-out signoff/becat.toml,$(CONFIGURATIONS))
 
 check: test
 	@status=0; \
-	signoff run signoff/becat.toml -j 6 > build/becat.signoff.log 2>&1 & macro=$$!; \
+	signoff run signoff/becat.toml -j 5 > build/becat.signoff.log 2>&1 & macro=$$!; \
 	for configuration in $(BLOCK_CONFIGURATIONS); do \
 	  signoff run $$configuration -j 2 > build/$$(basename $$configuration .toml).signoff.log 2>&1 || status=1; \
 	done; \

@@ -15,10 +15,11 @@ cboard zq 0 5p
 * pad held at 0.9 V, the resistance is V/I after ready
 vpad pad 0 0.9
 
-* 10 MHz clock, power-down released at 0.15 us, setting 15, recal low
+* 10 MHz clock, power-down released as clk rises at 0.05 us,
+* setting 15, recal low
 vclock clock_source 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
 rclock clock_source clk 50
-vpd pd_source 0 PWL(0 {vdd} 150n {vdd} 152n 0)
+vpd pd_source 0 PWL(0 {vdd} 50n {vdd} 52n 0)
 rpd pd_source pd 50
 vhigh high 0 {vdd}
 rrecal 0 recal 1k
@@ -51,7 +52,7 @@ xload_range_error range_error 0 0 chip chip range_error_load sky130_fd_sc_hd__bu
 set num_threads=1
 save v(pd) v(clk) v(ready) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(pad) i(vpad) i(vsupply)
-tran 1n 1.55u 0 5n
+tran 1n 1.45u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata calibration.txt v(pd) v(clk) v(ready) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

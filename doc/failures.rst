@@ -335,3 +335,57 @@ One clock gate on 47 flip-flops in the flow
   so one dlclkp_1 drove the 47 gate registers at a 2 ns slew. The outputs of
   both clock gates are now tree roots too, and the final report's clock
   picture, which hung on a dummy load, runs without dummy loads.
+
+35 ohm clamped at both extreme corners
+  The signed-off array calibrated to codes 5 (ff_cold) to 55 (ss_hot), a
+  spread of 50 codes, while code(30) = N + (c - N) x 50 / 35 stays inside 0
+  to 63 only for c within 0.3N to 0.3N + 44.1. So 35 ohm clamped at code 0
+  at ff_cold (-3.07%) and at 63 at ss_hot. The codes' distances from N
+  shrink as the LSB grows: the bank's LSB is now 1.36 times the old one,
+  both banks on 2.5 um poly so that the bank unit stays above 50 um, and the
+  base is weaker so that N = 29 sits in the middle of the window. Row
+  code_window holds every calibrated code and sample within 0.3N + 1 to
+  0.3N + 43.
+
+Silicon estimate one code from range_error
+  The model's silicon estimate, with the poly contact heads and the
+  schematic's nrd = nrs = 0.29/W, put the ss_hot code at 62. The drawn
+  stack's diffusion is nrd = nrs = 0.045, so the estimate's central figure
+  now takes that, and the 0.29/W figure stands beside it as the pessimistic
+  bound; with the wider bank both lie within 3 to 60.
+
+Gate pins on three edges of the array
+  Single-stack gate nets left on metal2 at the edge where their stack sat,
+  and multi-stack nets on metal3 lines at the left edge: 22 pins below, 14
+  above and 8 on the left, which no row of drivers can face. A routing band
+  under the lower edge now takes every gate net to a slot on one pitch, the
+  upper edge's nets reaching it through a channel at the right-hand side.
+  zq and vss_replica could be reached only at their strips' left end while
+  their wiring was computed for a feed at the middle; their pins now sit at
+  that end and the strips are sized for it.
+
+Scaler exact only at a half-code N
+  becat_code_scaler added N's half code into its rounding, so with N = 29.0
+  (58 half codes) it rounded every half down; make ctrl-test failed with 43
+  errors. The missing half is now in the sum, with 13 fraction bits and a
+  bias of 1/260, exact for every 2N from 49 to 98.
+
+Whole-macro runs spent their time on single fingers
+  Magic extracts each switch finger as its own kit device, 1442 in the
+  signed-off array, and each one carries the kit's BSIM4 model with its
+  internal nodes. A calibration run took 86 s of CPU at tt alone, and CI
+  312 CPU minutes on eight cores. The macro's benches now run the extracted array with each
+  element's parallel fingers merged into one device with mult and m
+  (``scripts/merge_parallel_devices.py``), which the kit's mismatch model
+  draws as the mean of the fingers: the same tt run took 32 s with the same
+  code, trace and r50.
+
+Model and array searched on different thresholds
+  The model bench's search of the extracted array kept a bit where zq lay
+  above vdd/2, while the model decides on the comparator's offset and the
+  reference's ratio from their block runs. At ff_cold and ff_hot the trial
+  that the array kept lay 0.7 mV above vdd/2, under the model's 1.4 to 1.5
+  mV offset, so the model calibrated one code lower, and model_agreement
+  read 1.23 ohm at setting 0 although the two agreed within 0.01 ohm at any
+  one code. The array's search now decides as the model does; the whole
+  macro's calibration, with the drawn comparator, gives the same codes.

@@ -107,19 +107,19 @@ Other targets: `make layout` (draws becat_array, prints its area and writes its 
 
 | Block | Source | Content |
 |---|---|---|
-| becat_leg | `xschem/becat_leg.sch` | res_generic_po (W = 2 um) on the pad side, two stacked nfet_01v8 of 2 um fingers, upper gate at vdd, lower source on its own port (vss or vss_replica) |
+| becat_leg | `xschem/becat_leg.sch` | res_generic_po (W = 2 um, 2.5 um in both banks) on the pad side, two stacked nfet_01v8 of 2 um fingers, upper gate at vdd, lower source on its own port (vss or vss_replica) |
 | becat_driver | `xschem/becat_driver.sch`, drawn by `layout/becat_driver.tcl` | non-inverting inverter pair of one fixed size (nfet_01v8 1 um, pfet_01v8_hvt 3 um), no parameters; a net that needs more drive gets more instances (the base net two) |
 | becat_reference | `xschem/becat_reference.sch`, drawn by `layout/becat_reference.tcl` | res_high_po string of two 4.98 kohm halves, gated at both ends, 1.47 pF MIM on the tap, tap held at vdd when off; one row of eight segments, a dummy at each end, the halves interdigitated, the tap strap at the centre |
 | becat_comparator | `xschem/becat_comparator.sch`, drawn by `layout/becat_comparator.tcl` | StrongARM latch with a 64 um2 input pair (8 fingers of 8/1 a side, one common-centroid group with a dummy at each end), NAND SR latch behind two inverters a side, zq through 2.3 kohm and a MIM that copy the tap's source network; the sides mirrored about one axis |
-| becat_array | `spice/becat_array.spice`, drawn by `layout/becat_array.tcl` | base leg of 16 units, half-LSB element of 4 segments, 30 thermometer legs R = (65-n)(64-n) (leg 29 as two elements), main bank of 4-LSB units (bit 1 as 2 and bit 0 as 4 in series), replica at 8 times the impedance: base as 6 strings of 3 base units, 4 leg elements of 2 segments, bank bits of 4, 8, 16 and 32 bank units in series; the replica's sources on vss_replica |
+| becat_array | `spice/becat_array.spice`, drawn by `layout/becat_array.tcl` | base leg of 16 units, half-LSB element of 4 segments, 30 thermometer legs R = (65-n)(64-n) (leg 29 as two elements), main bank of 4-LSB units of 2.5 um poly (bit 1 as 2 and bit 0 as 4 in series), replica at 8 times the impedance: base as 6 strings of 3 base units, 4 leg elements of 2 segments, bank bits of 4, 8, 16 and 32 bank units in series; the replica's sources on vss_replica |
 | becat_network | `spice/becat_network.spice` | the array with a driver on every gate net and the drawn wiring resistance (`build/layout/becat_array_wiring.spice`, written by the layout script) at pad, zq, vss and vss_replica, where vss_replica joins vss |
-| becat_ctrl | `rtl/becat_ctrl.sv` | input clock gate that opens on the first rising clk edge after pd falls, pd reset synchroniser, recal and setting synchronisers, wake-up and background sequencer on a gated core clock, 6-bit SAR (trial on the rising edge, decision on the falling edge), range_error, setting decoder, bank code scaled to the setting (becat_code_scaler, N = 27.5), every leg and bank gate from a flip-flop on a gated clock of its own |
+| becat_ctrl | `rtl/becat_ctrl.sv` | input clock gate that opens on the first rising clk edge after pd falls, pd reset synchroniser, recal and setting synchronisers, wake-up and background sequencer on a gated core clock, 6-bit SAR (trial on the rising edge, decision on the falling edge), range_error, setting decoder, bank code scaled to the setting (becat_code_scaler, N = 29), every leg and bank gate from a flip-flop on a gated clock of its own |
 | becat | `spice/becat.spice` | the assembly |
 | becat_model | `rtl/becat_model.sv` | real-number model: the real becat_ctrl (recal, synchronised setting, code(n)) around the array's, replica's and comparator's element equations, with the array's composition typed from the design and its parameters from block runs |
 
 The calibration, settings and background benches co-simulate `becat_ctrl` in Icarus through ngspice's d_cosim (`spice/becat_ctrl_cosim.spice`, kit-cell buffers on every bridge). The power-down bench simulates the logic as its Yosys netlist of sky130_fd_sc_hd cells in transistors (`build/synth/becat_ctrl.spice`, written by `scripts/verilog_to_spice.py`).
 
-becat_array is drawn by one Magic Tcl script as a single band of 2 um poly stripes: each column holds segments from its lower and its upper edge, each element's switch stack sits at the edge by its last segment, main and replica base units share one common-centroid group, and the replica's bank and leg segments are interdigitated with their main counterparts. A dummy stripe tied to vss ends the band at each side, and a substrate ring on vss surrounds it. Pad and vss run on metal4 and metal5 plates over the array, zq and vss_replica on their own strips. The script reads only the segment lengths from `spice/becat_array.spice`, writes `build/layout/becat_array.gds` (never committed) and the wiring include, and labels every stack's drain and middle net in the top cell so that the benches can probe them on the extracted netlist. The base and bank segments each have one length in both networks, the replica's leg segments one length, and no segment is under 50 um (a test reads the extracted netlist).
+becat_array is drawn by one Magic Tcl script as a single band of poly stripes, 2 um wide and 2.5 um in both banks: each column holds segments from its lower and its upper edge, each element's switch stack sits at the edge by its last segment, main and replica base units share one common-centroid group, and the replica's bank and leg segments are interdigitated with their main counterparts. A dummy stripe tied to vss ends the band at each side, and a substrate ring on vss surrounds it. Pad and vss run on metal4 and metal5 plates over the array, zq and vss_replica on their own strips, with their pins on metal4 at the upper-left corner where the level above feeds them. Every gate net leaves on metal2 along the lower edge, 45 slots at a pitch of 3.68 um in the order base, base, leg29 to leg0, bank5 to bank0, replica, trial5 to trial0, through a routing band under the lower edge and, for the upper edge's nets, a channel at the right-hand side. The script reads each element's lengths, fingers and poly width from `spice/becat_array.spice`, writes `build/layout/becat_array.gds` (never committed) and the wiring include, and labels every stack's drain and middle net in the top cell so that the benches can probe them on the extracted netlist. The base and bank segments each have one length in both networks, the replica's leg segments one length, and no segment is under 50 um (a test reads the extracted netlist).
 
 The reference, comparator and driver are drawn by one short Magic Tcl script each, with the drawing procedures they share in `layout/draw.tcl` and the kit's device generators for the reference's devices. Each is listed in `signoff/becat.toml` as a leaf with its layout, so the macro's benches simulate its extracted netlist. A test on the drawn reference (`tests/layout/test_reference.py`) and one on the drawn comparator (`tests/layout/test_comparator.py`) read a flat Magic extraction of the layout with device positions and check what the rows cannot see: the reference's upper and lower centroids within one segment pitch, a dummy at each end and the tap strap at the centre; the comparator's plus and minus finger centroids within one finger pitch, a dummy at each end of the pair and the latch, reset and buffer pairs mirrored. A test on the drawn array holds its head cut count to the model's.
 
@@ -129,8 +129,8 @@ The reference, comparator and driver are drawn by one short Magic Tcl script eac
 
 | Configuration | Kind | Content |
 |---|---|---|
-| `signoff/becat.toml` | models | every row of the macro, with becat_array, becat_driver, becat_reference and becat_comparator as their extracted layouts, the settings, background, model, logic and flow benches; planted faults: the array's upper gates on a code net (`tests/faults/upper_gate_from_code.patch`, caught by overshoot_stress), the main base units drawn at the bank unit's length (`tests/faults/main_base_at_bank_length.patch`, caught by model_agreement), range_error tested on the trial code (`tests/faults/range_error_on_trial_code.patch`, caught by logic_bench), the bank update loading the unscaled code (`tests/faults/update_loads_unscaled_code.patch`, caught by every_setting), background calibrations started every 1023 cycles (`tests/faults/background_period_1023.patch`, caught by logic_bench) |
-| `signoff/becat_array.toml` | analog | DRC, LVS and extraction of becat_array, and array_r50; planted fault: the pad label on a zq riser (`tests/faults/pad_label_on_zq.patch`, caught by LVS) |
+| `signoff/becat.toml` | models | every row of the macro, with becat_array (its extracted netlist with each element's parallel fingers merged by `scripts/merge_parallel_devices.py`), becat_driver, becat_reference and becat_comparator as their extracted layouts, the code_window row, the settings, background, model, logic and flow benches; planted faults: the array's upper gates on a code net (`tests/faults/upper_gate_from_code.patch`, caught by overshoot_stress), range_error tested on the trial code (`tests/faults/range_error_on_trial_code.patch`, caught by logic_bench), the bank update loading the unscaled code (`tests/faults/update_loads_unscaled_code.patch`, caught by logic_bench), background calibrations started every 1023 cycles (`tests/faults/background_period_1023.patch`, caught by logic_bench) |
+| `signoff/becat_array.toml` | analog | DRC, LVS and extraction of becat_array, and array_r50 on the merged netlist; planted faults: the pad label on a zq riser (`tests/faults/pad_label_on_zq.patch`, caught by LVS) and the main base units drawn at the bank unit's length (`tests/faults/main_base_at_bank_length.patch`, caught by LVS, which compares resistor lengths) |
 | `signoff/becat_reference.toml` | analog | DRC, LVS and extraction of becat_reference, and reference_tap (`benches/reference_tap.sp`, the tap loaded by the comparator's minus input); planted fault: the upper segments drawn side by side (`tests/faults/reference_halves_apart.patch`, caught by the geometry test) |
 | `signoff/becat_comparator.toml` | analog | DRC, LVS and extraction of becat_comparator, and comparator_offset (`benches/comparator.sp`, plus fed from zq's source and minus from the reference's Thevenin source, clocked as in the macro); planted fault: the right-hand dummy of the pair left out (`tests/faults/comparator_right_dummy_left_out.patch`, caught by the geometry test) |
 | `signoff/becat_driver.toml` | analog | DRC, LVS and extraction of becat_driver, and driver_edge (`benches/driver_edge.sp`, the driver fed from a kit buffer into the heaviest gate nets of the extracted array); planted fault: the pull-ups drawn as standard-threshold pfets (`tests/faults/driver_pullups_standard_threshold.patch`, caught by LVS) |
