@@ -70,11 +70,12 @@ order, as signoff supplies a drawn block's extracted netlist ahead of its
 schematic) that defines a subcircuit the deck uses. A subcircuit that no
 netlist defines stops the run.
 
-The reference, driver and comparator benches were run again on revision
-049d29a, with the drawn blocks' schematics: the driver as one fixed cell,
-the reference with 20 um switch fingers and the comparator with its 64 um2
-pair. The array and overshoot figures are from revision da777b0, before the
-driver became one fixed cell, and were not run again.
+The reference and comparator benches were run again on revision 049d29a,
+with the drawn blocks' schematics: the reference with 20 um switch fingers
+and the comparator with its 64 um2 pair. The array, overshoot and driver
+benches were run again on revision bddb3dc, with the widened bank, the
+array as drawn with its gate pins on one edge and the driver as one fixed
+cell.
 
 No block stopped working at a crossing, and none missed its budget. No block
 was changed for the crossings. The driver bench was brought up to the current
@@ -171,12 +172,14 @@ match, and it follows the resistor set (2.06 to 2.94 kohm).
 Driver
 ------
 
-becat_driver, ``benches/driver.sp``, one fixed cell. Two drivers in parallel
-drive the base leg's 16 units and its half-LSB element (388 um of gate), and
-one drives the bank's top bit of 8 units (192 um). Delays are from the input's
-half-supply crossing to the output's, and edges from 10 to 90%. Every edge is
-under 2.4 ns against a 100 ns clock period. Leakage is each driver's supply
-current with its output low.
+becat_driver, ``benches/driver.sp``, one fixed cell, run on revision bddb3dc
+with the widened bank's loads. Two drivers in parallel drive the base leg's
+16 units of 9 fingers and its half-LSB element (292 um of gate), and one
+drives the bank's top bit of 8 units of 16 fingers (256 um), the heaviest
+net on one driver. Delays are from the input's half-supply crossing to the
+output's, and edges from 10 to 90%. Every edge is under 3.1 ns against a
+100 ns clock period. Leakage is each driver's supply current with its
+output low.
 
 .. list-table::
    :header-rows: 1
@@ -190,85 +193,85 @@ current with its output low.
      - ff_hot_low_supply
      - ss_cold_high_supply
    * - base_delay_rise_ns
-     - 0.6658
-     - 0.9518
-     - 0.8203
-     - 0.6445
-     - 0.6635
-     - 0.7570
-     - 0.6668
+     - 0.5112
+     - 0.7406
+     - 0.6455
+     - 0.4929
+     - 0.5121
+     - 0.5848
+     - 0.5097
    * - base_delay_fall_ns
-     - 0.7082
-     - 0.9155
-     - 1.031
-     - 0.5252
-     - 0.5966
-     - 0.7583
-     - 0.6544
+     - 0.5542
+     - 0.714
+     - 0.8038
+     - 0.4117
+     - 0.4651
+     - 0.5928
+     - 0.5137
    * - base_edge_rise_ns
-     - 1.532
-     - 2.324
-     - 1.946
-     - 1.426
-     - 1.405
-     - 1.768
-     - 1.487
+     - 1.158
+     - 1.755
+     - 1.471
+     - 1.078
+     - 1.064
+     - 1.336
+     - 1.124
    * - base_edge_fall_ns
-     - 1.070
-     - 1.173
-     - 1.480
-     - 0.7988
-     - 0.9887
-     - 1.168
-     - 0.9543
+     - 0.8086
+     - 0.8874
+     - 1.117
+     - 0.6071
+     - 0.744
+     - 0.8849
+     - 0.719
    * - bank_delay_rise_ns
-     - 0.6430
-     - 0.9153
-     - 0.7876
-     - 0.6326
-     - 0.6496
-     - 0.7355
-     - 0.6481
+     - 0.8441
+     - 1.197
+     - 1.019
+     - 0.8285
+     - 0.8461
+     - 0.9632
+     - 0.8509
    * - bank_delay_fall_ns
-     - 0.6873
-     - 0.8804
-     - 0.9971
-     - 0.5138
-     - 0.5841
-     - 0.7384
-     - 0.6336
+     - 0.896
+     - 1.153
+     - 1.308
+     - 0.6659
+     - 0.7609
+     - 0.9642
+     - 0.8251
    * - bank_edge_rise_ns
-     - 1.515
-     - 2.300
-     - 1.926
-     - 1.411
-     - 1.393
-     - 1.749
-     - 1.472
+     - 2.014
+     - 3.058
+     - 2.559
+     - 1.875
+     - 1.849
+     - 2.325
+     - 1.954
    * - bank_edge_fall_ns
-     - 1.060
-     - 1.156
-     - 1.467
-     - 0.7962
-     - 0.9779
-     - 1.154
-     - 0.9455
+     - 1.404
+     - 1.538
+     - 1.947
+     - 1.056
+     - 1.296
+     - 1.532
+     - 1.253
    * - base_leakage_na
-     - 0.0097
-     - 0.0264
-     - 0.0331
-     - 0.0126
-     - 0.1703
-     - 0.1224
-     - 0.0150
+     - 0.009688
+     - 0.02602
+     - 0.033
+     - 0.01262
+     - 0.1615
+     - 0.1222
+     - 0.01503
    * - bank_leakage_na
-     - 0.0049
-     - 0.0088
-     - 0.0115
-     - 0.0064
-     - 0.0893
-     - 0.0604
-     - 0.0076
+     - 0.004881
+     - 0.008976
+     - 0.01148
+     - 0.006448
+     - 0.08407
+     - 0.06031
+     - 0.00757
 
 Comparator
 ----------
@@ -363,12 +366,14 @@ Array search
 ------------
 
 becat_array, ``benches/array.sp`` on the extracted array, an ideal-decision
-search of the replica against 400 ohm (``make crossings-array``). It prints
-r50_ohm, which the specification holds within 47.5 to 52.5 ohm, and the code,
-which must stay within 4 to 59. Every crossing meets both. The codes lie
-within the span of the five corners (5 at ff_cold to 56 at ss_hot over the
-array row's mismatch samples), because a crossing pairs a slow process with
-fast passives or the reverse, and the two partly cancel.
+search of the replica against 400 ohm (``make crossings-array``), run on
+revision bddb3dc with the widened bank. It prints r50_ohm, which the
+specification holds within 47.5 to 52.5 ohm, and the code, which row
+code_window holds within 9.7 to 51.7 at the corners. Every crossing meets
+both. The codes, 15 to 45, lie within the span of the five corners (12 at
+ff_cold to 50 at ss_hot over the calibration row's mismatch samples),
+because a crossing pairs a slow process with fast passives or the reverse,
+and the two partly cancel.
 
 .. list-table::
    :header-rows: 1
@@ -377,29 +382,29 @@ fast passives or the reverse, and the two partly cancel.
      - r50_ohm
      - code
    * - ss_low_cold
-     - 50.017
-     - 9
+     - 50.260
+     - 15
    * - ss_low_hot
-     - 50.166
-     - 22
+     - 50.122
+     - 25
    * - ff_high_cold
-     - 50.066
+     - 49.905
      - 34
    * - ff_high_hot
-     - 49.928
-     - 50
+     - 50.172
+     - 45
    * - ff_hot_low_supply
-     - 50.204
-     - 18
+     - 50.228
+     - 22
    * - ss_cold_high_supply
-     - 49.846
-     - 38
+     - 50.123
+     - 36
 
 Overshoot
 ---------
 
-``benches/overshoot.sp`` on the extracted array, the legs off and the pad
-driven 0 to 2.5 V through 50 ohm, with the undershoot case to -0.4 V at
+``benches/overshoot.sp`` on the extracted array of revision bddb3dc, the
+legs off and the pad driven 0 to 2.5 V through 50 ohm, with the undershoot case to -0.4 V at
 1.98 V that no row judges. It runs at each crossing's own supply
 (``make crossings-overshoot``) and again at 1.62 V where the crossing's
 supply is 1.98 V (``make crossings-overshoot_1v62``). The row

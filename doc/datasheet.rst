@@ -165,7 +165,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below is from the sign-off run of revision bb33ea9
+Every figure below is from the sign-off run of revision bddb3dc
 (``.ci/run`` on a clean clone, ``signoff run`` on each configuration in
 ``signoff/``).
 The leg array, drivers, reference and comparator are simulated as their
@@ -193,51 +193,51 @@ corner.
      - View
    * - 50 ohm setting after calibration, typical (r50_typical)
      - 47.5 to 52.5 ohm
-     - 50.18 ohm
+     - 49.92 ohm
      - tt
      - every analog block extracted, whole macro
    * - 50 ohm setting after calibration, every corner (r50_corners)
      - 47.5 to 52.5 ohm
-     - 50.23 ohm
-     - ss_cold (least 50.15)
+     - 50.45 ohm
+     - ff_cold (least 49.92)
      - every analog block extracted, whole macro
    * - 50 ohm setting after calibration under mismatch (r50_mismatch)
      - 47.5 to 52.5 ohm
-     - 50.75 ohm
-     - ff_hot sample 1 (least 49.70)
+     - 50.56 ohm
+     - ss_cold sample 2 (least 49.55)
      - every analog block extracted, whole macro
    * - the same within 3% (r50_stretch, a stretch row)
      - 48.5 to 51.5 ohm
-     - 50.75 ohm
-     - ff_hot sample 1
+     - 50.56 ohm
+     - ss_cold sample 2
      - every analog block extracted, whole macro
    * - 50 ohm setting, array alone with an ideal decision, under mismatch
        (array_r50)
      - 47.5 to 52.5 ohm
-     - 50.56 ohm
-     - ff_hot sample 6 (least 49.50)
-     - extracted array
+     - 50.48 ohm
+     - ff_cold sample 10 (least 49.55)
+     - extracted array, parallel fingers merged
    * - small-signal resistance change from 0.2 to 0.9 V, bank at full scale
        (small_signal_change)
      - at most 8%
-     - 0.27%
+     - 0.30%
      - ss_hot
      - extracted array and drivers
    * - code final after pd falls (code_final)
      - at most 5 us
      - 1.20 us
-     - ss_cold (1.10 elsewhere)
+     - ff_cold (1.10 elsewhere)
      - every analog block extracted, logic co-simulated
    * - supply and pad current in power-down, pad at 0.9 V, clk running,
        recal low and high (powerdown_current)
      - at most 2 uA
-     - 0.118 uA
-     - ff_hot, recal high (0.11761 uA low)
+     - 0.119 uA
+     - ff_hot, recal low (0.1186 uA high)
      - every analog block extracted, logic as kit cells
    * - supply current during calibration, terminated load excluded
        (calibration_current)
      - at most 5 mA
-     - 1.83 mA
+     - 1.82 mA
      - tt
      - every analog block extracted
    * - largest switch voltage, legs off, pad 0 to 2.5 V through 50 ohm,
@@ -249,38 +249,44 @@ corner.
    * - largest error of V/I at 0.9 V against 65 - n ohm over settings 0
        to 30 after one wake-up calibration (every_setting)
      - at most 5%
-     - -3.07%
-     - ff_cold, setting 30
+     - +1.54%
+     - ff_hot, setting 4
+     - every analog block extracted, whole macro, logic co-simulated
+   * - calibrated code, nominal and under mismatch, within 0.3N + 1 to
+       0.3N + 43 at N = 29 (code_window, the project's own row)
+     - 9.7 to 51.7
+     - 12 and 50
+     - ff_cold and ss_hot sample 12
      - every analog block extracted, whole macro, logic co-simulated
    * - 50 ohm setting after a background calibration at unchanged
        conditions (background_r50)
      - 47.5 to 52.5 ohm
-     - 50.23 ohm
-     - ss_cold
+     - 50.45 ohm
+     - ff_cold
      - every analog block extracted, whole macro, logic co-simulated
    * - 50 ohm setting after a background calibration against 432 ohm,
        against 54 ohm (background_tracking)
      - -5 to 5%
-     - -1.85%
+     - +0.84%
      - ff_cold
      - every analog block extracted, whole macro, logic co-simulated
    * - largest change of V/I during a background calibration, 5 ns before
        each clk edge and 10 ns after the update (background_hold)
      - at most 5%
-     - 0.037%
-     - tt
+     - 0.059%
+     - ss_cold
      - every analog block extracted, whole macro, logic co-simulated
    * - time that V/I lies more than 5% from its new value at an update
        across code 32 (background_glitch)
      - at most 2 ns
-     - 1.28 ns
+     - 1.83 ns
      - ss_cold
      - every analog block extracted, whole macro, logic co-simulated
    * - model against transistors at every setting, at code(n) of the
        calibrated code (model_agreement)
      - at most 1.5 ohm
-     - 0.0093 ohm
-     - ff_hot (least 0.0011 at ff_cold)
+     - 0.0058 ohm
+     - ff_hot (least 0.0008 at ff_cold)
      - model against extracted array
    * - failures of the self-checking bench around the model (logic_bench)
      - 0
@@ -295,14 +301,14 @@ corner.
    * - worst setup slack at the slow and fast corners, 5% derate
        (flow_setup_slack)
      - at least 0
-     - 1.25 ns
-     - slow (fast 3.53)
+     - 1.32 ns
+     - slow (fast 3.56)
      - routed, stock flow
    * - worst hold slack at the slow and fast corners, 5% derate
        (flow_hold_slack)
      - at least 0
-     - 0.112 ns
-     - fast (slow 0.407)
+     - 0.129 ns
+     - fast (slow 0.570)
      - routed, stock flow
    * - routing violations, DRC and antenna (flow_violations)
      - 0
@@ -323,12 +329,12 @@ corner.
    * - slower 10 to 90% driver edge into the heaviest gate net
        (driver_edge)
      - at most 10 ns
-     - 3.06 ns
-     - ss_cold (least 1.79 at ff_hot)
+     - 3.84 ns
+     - ss_cold (least 2.24 at ff_hot)
      - extracted driver into the extracted array
    * - drawn area of becat_array
-     - 0.05 mm2 (budget)
-     - 0.0480 mm2
+     - about 0.06 mm2 (budget)
+     - 0.0713 mm2
      -
      - layout
    * - drawn areas of becat_reference, becat_comparator and becat_driver
@@ -337,11 +343,12 @@ corner.
      -
      - layout
 
-The calibration bench found these codes and figures at each corner:
+The calibration bench found these codes and figures at each corner, and
+under mismatch these code and r50 ranges over the 12 samples:
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 10 26 12 12 12 16
+   :widths: 11 8 22 10 10 10 12 17
 
    * - Corner
      - Code
@@ -350,45 +357,53 @@ The calibration bench found these codes and figures at each corner:
      - Code final (us)
      - Current (mA)
      - Codes over 12 samples
+     - r50 over 12 samples (ohm)
    * - tt
-     - 27
-     - 32 16 24 28 26 27
+     - 29
+     - 32 16 24 28 30 29
+     - 49.92
+     - 1.10
+     - 1.82
+     - 28 to 29
+     - 49.80 to 50.53
+   * - ss_cold
+     - 37
+     - 32 48 40 36 38 37
+     - 49.98
+     - 1.10
+     - 1.62
+     - 36 to 37
+     - 49.85 to 50.56
+   * - ss_hot
+     - 49
+     - 32 48 56 52 50 49
      - 50.18
      - 1.10
-     - 1.83
-     - 26 to 27
-   * - ss_cold
-     - 38
-     - 32 48 40 36 38 39 38
-     - 50.23
-     - 1.20
-     - 1.62
-     - 38 to 39
-   * - ss_hot
-     - 55
-     - 32 48 56 52 54 55
-     - 50.16
-     - 1.10
-     - 1.56
-     - 54 to 56
+     - 1.57
+     - 49 to 50
+     - 49.55 to 50.24
    * - ff_cold
-     - 5
-     - 32 16 8 4 6 5
-     - 50.15
-     - 1.10
-     - 2.15
-     - 4 to 5
+     - 12
+     - 32 16 8 12 14 13 12
+     - 50.45
+     - 1.20
+     - 2.14
+     - 12 to 13
+     - 49.71 to 50.55
    * - ff_hot
-     - 17
-     - 32 16 24 20 18 17
-     - 50.21
+     - 21
+     - 32 16 24 20 22 21
+     - 50.39
      - 1.10
-     - 2.09
-     - 16 to 17
+     - 2.07
+     - 21 to 22
+     - 49.58 to 50.47
 
 The search trace lists the trial codes, and then the final code where the
 load step drops the last trial's bit. That step moves code final from 1.10
-to 1.20 us at ss_cold.
+to 1.20 us at ff_cold. Every code, nominal and under mismatch, lies within
+12 to 50, inside code_window's 9.7 to 51.7 with 2.3 codes to spare below and
+1.7 above.
 
 Calibration sequence
 --------------------
@@ -446,8 +461,8 @@ The wake-up counts rising edges of clk from the first after pd falls.
 
 ready rises on the 12th rising edge after pd falls, 1.1 to 1.2 us after
 release at 10 MHz. The calibration bench measures code final at 1.10 us at
-four corners and 1.20 us at ss_cold, where the load step changes the code
-(sign-off run of revision bb33ea9). The legs stay off until ready; the load
+four corners and 1.20 us at ff_cold, where the load step changes the code
+(sign-off run of revision bddb3dc). The legs stay off until ready; the load
 takes the setting then present. pd rising at any step resets the logic and
 turns the legs off at once. range_error is set at the load when the final
 code is 0 or 63, follows each background update and is cleared by the next
@@ -538,21 +553,27 @@ exact where a (F(n) + code(n) L) = 1/((65 - n) ohm), which gives the
 formula.
 At n = 15 it gives c itself.
 
-N is 27.5. At tt the extracted array reads 50.18 ohm at code 27 with an LSB
-of 0.43 ohm there, so the 50 ohm setting, and with it every leg sized at
-that code, is exact at N = 27.42. 27.5 is the nearest half code. It lets the
-scaler work on whole half codes, and it moves a scaled code by at most 0.04
-code. N has one source, ``NOMINAL_HALF_CODES`` in becat_ctrl (55 half
-codes); the model bench reads it from there for its transistor side.
+N is 29, the design's target. code(30) stays inside 0 to 63 only for
+0.3N <= c <= 0.3N + 44.1, a window of 44 codes whatever N is, and the
+calibrated codes sit at fixed distances from N that shrink as the LSB grows:
+at the bank's LSB of 0.2346 mS (1.36 times the signed-off array's) about
+-17 at ff_cold and +20 at ss_hot, with a code of mismatch either way. With a
+code to spare, 0.3N + 1 <= c <= 0.3N + 43, that leaves N within about 26.4
+to 31.1, and the design takes the middle. The base leg is sized so that the
+extracted array calibrates to 29 at tt. N has one source,
+``NOMINAL_HALF_CODES`` in becat_ctrl (58 half codes); the model bench reads
+it from there for its transistor side.
 
 code(n) is rounded half up, so a scaled code that falls midway between two
 codes takes the higher, and held within 0 to 63. The rounding leaves a
 quantisation of ±(½ + ½ x 50/(65 - n)) LSB at setting n, ±0.88 LSB at 65 ohm,
-since the search's own half LSB is scaled with c. The hold leaves an error
-where the bank runs out of range: with the calibration bench's codes, 35 ohm
-needs code(30) = -4.6 at ff_cold (code 5) and takes 0, and 66.8 at ss_hot
-(code 55) and takes 63. The replica always takes the plain trial code, and
-the code output stays c.
+since the search's own half LSB is scaled with c. The hold would leave an
+error where the bank runs out of range; with the calibration bench's codes
+no setting reaches it: 35 ohm takes code(30) = 5 at ff_cold (code 12) and 58
+at ss_hot (code 49). Row code_window holds every calibrated code, nominal
+and under mismatch, within 0.3N + 1 to 0.3N + 43 (9.7 to 51.7), so that no
+setting clamps. The replica always takes the plain trial code, and the code
+output stays c.
 
 The settings bench calibrates the whole macro at wake-up (every analog block
 extracted, becat_ctrl co-simulated), then steps through settings 0 to 30 with
@@ -568,34 +589,42 @@ ohm. Its row every_setting holds the worst setting within 5% at every corner.
      - Worst setting
      - Error
    * - tt
-     - 27
-     - 0
-     - +0.53%
+     - 29
+     - 18
+     - -0.16%
    * - ss_cold
-     - 38
-     - 6
-     - +0.84%
+     - 37
+     - 4
+     - -0.63%
    * - ss_hot
-     - 55
-     - 30
-     - +2.28%
-   * - ff_cold
-     - 5
-     - 30
-     - -3.07%
-   * - ff_hot
-     - 17
+     - 49
      - 0
-     - +1.01%
+     - +0.84%
+   * - ff_cold
+     - 12
+     - 7
+     - +1.53%
+   * - ff_hot
+     - 21
+     - 4
+     - +1.54%
+
+No setting's code(n) reaches 0 or 63, so what remains is quantisation,
+±(½ + ½ x 50/(65 - n)) LSB, and the legs' own switch shares; the bench's
+worst is +1.54% at setting 4, ff_hot, from the sign-off run of revision
+bddb3dc, against -3.07% at 35 ohm at ff_cold, where code(30) was held at 0, on
+the signed-off array before the bank was widened.
 
 The table below gives V/I at a pad voltage of 0.9 V at each corner after
 that corner's calibration, with the main bank at code(n) of the calibrated
 code, from the model and from the transistors (extracted array with its
 drawn wiring, each at code(n) of its own calibrated code), as printed by the
-model bench of the sign-off run of revision bb33ea9. The code(n) column is
+model bench of the sign-off run of revision bddb3dc. The code(n) column is
 the bank code at each setting; where the model's differs from the
 transistors' it gives both. In that run the model and the transistors agree
-on the code and on code(n) at all five corners.
+on the code and on code(n) at all five corners: the transistors' search
+decides on the comparator's offset and the reference's ratio from their
+block runs, as the model does.
 
 .. include:: datasheet_settings.rst
 
@@ -643,35 +672,38 @@ calibration and 10 ns after its update.
      - Spike (ns)
      - Codes (wake-up, unchanged, 432 ohm, 385 ohm)
    * - tt
-     - 50.18
-     - +0.81%
-     - 0.037%
-     - 0.38
-     - 27, 27, 18, 32
+     - 49.92
+     - +0.74%
+     - 0.047%
+     - 0.81
+     - 29, 29, 22, 32
    * - ss_cold
-     - 50.23
-     - +0.16%
-     - 0.021%
-     - 1.28
-     - 38, 38, 29, 43
+     - 49.98
+     - +0.10%
+     - 0.059%
+     - 1.83
+     - 37, 37, 30, 40
    * - ss_hot
-     - 50.16
-     - +0.60%
-     - 0.026%
-     - 0.035
-     - 55, 55, 44, 60
+     - 50.18
+     - +0.57%
+     - 0.038%
+     - 0.038
+     - 49, 49, 41, 53
    * - ff_cold
-     - 50.15
-     - -1.85%
-     - 0.028%
-     - 0
-     - 5, 5, 0, 9
+     - 50.45
+     - +0.84%
+     - 0.031%
+     - 0.016
+     - 12, 12, 7, 15
    * - ff_hot
-     - 50.21
-     - +0.64%
-     - 0.026%
-     - 0.049
-     - 17, 17, 9, 21
+     - 50.39
+     - -0.23%
+     - 0.035%
+     - 0.005
+     - 21, 21, 16, 24
+
+The 432 ohm update no longer clamps at ff_cold (code 7; the signed-off
+array's code went to 0 there and read -1.85%).
 
 While recal is high the replica and reference draw their
 calibration current for 9 of every 1024 cycles, and the sequencer's
@@ -679,8 +711,8 @@ flip-flops are clocked continuously. The background bench measures the
 supply current from one background calibration's start edge to the last
 three idle cycles before recal falls, which holds the calibration and the
 supply's recovery after it, and the idle current over those three cycles,
-and weights them by their share of 1024 cycles: 21.6 uA on average at tt
-and 25.5 uA at 1.98 V (2.20 mA during a calibration and 0.080 uA between
+and weights them by their share of 1024 cycles: 21.5 uA on average at tt
+and 25.3 uA at ff_cold (2.19 mA during a calibration and 0.074 uA between
 calibrations at tt). With recal low after ready the core clock is stopped,
 and only the synchronisers and, at a setting change, the gate registers are
 clocked.
@@ -707,22 +739,23 @@ transistors at tt (``make background-netlist``):
      - Farthest V/I (ohm)
    * - RTL co-simulated behind kit-cell buffers (row background_glitch)
      - ss_cold, the worst
-     - 1.28
-     - 64.05 (54.08 to 48.31 ohm)
+     - 1.83
+     - 72.85 (54.05 to 48.42 ohm)
    * - RTL co-simulated behind kit-cell buffers
      - tt
-     - 0.38
-     - 58.27 (54.44 to 48.10 ohm)
-   * - kit-cell netlist in transistors
+     - 0.81
+     - 65.26 (54.40 to 48.22 ohm)
+   * - kit-cell netlist in transistors (revision bb33ea9)
      - tt
      - none, out of step
      - none
 
-With the logic as its kit-cell netlist in transistors the background
-calibration of that run lasts 16 cycles instead of 10: at its eighth core
-edge the step counter goes from 7 to 1 and the search starts again, so the
-update lands at code 31 and does not cross 32. The wake-up calibration
-before it runs correctly, as do the co-simulated RTL and the Icarus run of
+With the logic as its kit-cell netlist in transistors, on revision bb33ea9
+before the bank was widened (the run was not repeated on this revision), the
+background calibration lasted 16 cycles instead of 10: at its eighth core
+edge the step counter went from 7 to 1 and the search started again, so
+the update landed at code 31 and did not cross 32. The wake-up calibration
+before it ran correctly, as do the co-simulated RTL and the Icarus run of
 the same netlist. Three attempts (drive-1 clock gates with and without
 ngspice's device bypass, drive-4 gates without it) failed alike; the cause
 is not found, and the item stands in signoff/pending.
@@ -732,45 +765,84 @@ Silicon estimate
 
 Neither simulated view has the poly contact heads, and the extracted
 switches carry the kit's default source and drain resistance. The model
-bench therefore also runs the model with the element fitted on the leg
-schematic, whose switches carry xschem's nrd = nrs = 0.29/W, and with two
-heads an element of the drawn five cuts at the technology file's 152 ohm a
-cut, scaled by the kit's poly contact resistance (rcp1) at the corner: 30.4
-ohm a head at tt. The kit's rcp1 is 1.47 times typical at the high resistor
-set and 0.42 times at the low set, before its temperature coefficient, a
-wider spread than the 12.5% that the plan assumed. This is an estimate, not
-a row. The estimate runs the real becat_ctrl as the judged model does, so
-each setting takes code(n) of the estimate's own calibrated code. The table
-gives that code and each setting's error against 65 - n ohm after one
-calibration, from the model bench of the sign-off run of revision bb33ea9.
+bench therefore also runs the model with two heads an element at the
+technology file's 152 ohm a cut, scaled by the kit's poly contact resistance
+(rcp1) at the corner (five cuts in a 2 um head, 30.4 ohm at tt; seven in the
+banks' 2.5 um heads, 21.7 ohm), and with a switch fitted on the leg
+schematic in two views. The central view takes the drawn diffusion: the
+stack has 0.09 um of diffusion from each gate to its contact row, nrd = nrs
+= 0.045 at W = 2 um, and one finger reads 739 ohm at tt at 20 mV with that,
+against 788 ohm as extracted (``make stack-finger-tt``). The pessimistic
+bound takes xschem's nrd = nrs = 0.29/W, 934 ohm a finger. The kit's rcp1 is
+1.47 times typical at the high resistor set and 0.42 times at the low set,
+before its temperature coefficient. This is an estimate, not a row. The
+estimate runs the real becat_ctrl as the judged model does, so each setting
+takes code(n) of the estimate's own calibrated code. The table gives, for
+each view, that code and the worst setting's error against 65 - n ohm after
+one calibration, with the drawn view's error at 65, 50 and 35 ohm, from the
+model bench of the sign-off run of revision bddb3dc; the first code column is
+the extracted array's own, for comparison.
 
 .. include:: datasheet_silicon.rst
 
-The heads lift the code by two to seven codes, to 62 at ss_hot, above 59,
-so the next revision of the array widens the bank. With code(n) the worst
-setting reads +7.52% at setting 30, ss_hot, where code(30) is held at 63;
-the 50 ohm setting stays within 0.70%. Where the estimate's code(n) is held
-at 0 or 63, the heads' share is not cancelled at that setting.
-
-The drawn stack has 0.09 um of diffusion from each gate to its contact row,
-nrd = nrs = 0.045 at W = 2 um. One stack finger with those reads 739 ohm at
-tt at 20 mV, against 788 ohm as extracted and 934 ohm with the schematic's
-0.29/W (``make stack-finger-tt``). The drawn diffusion supports the
-extracted view, within 7%, and the estimate's switch is the pessimistic side.
+The heads lift the code by up to four codes and the pessimistic switch by
+one more, to 53 and 54 at ss_hot; every code lies within 3 to 60 in both
+views, so no setting's code(n) is held at 0 or 63 and the heads' share is
+cancelled at every setting. The worst setting reads +1.64% (setting 2,
+ff_hot) in the drawn view and +1.70% (setting 30, ss_hot) in the
+pessimistic one.
 
 Layout
 ------
 
-becat_array is drawn by one Magic Tcl script as a single band of 2 um poly
-stripes with the switch stacks at the band's edges, main and replica base
-units in one common-centroid group, the replica's bank and leg segments
-interdigitated with their main counterparts, a dummy stripe at each end and
-a substrate ring. It is 175 by 274 um, 0.0480 mm2 (signoff's figure
-becat_array.area_um2 = 48010 in the sign-off run of revision bb33ea9), with
-0.0258 mm2 of poly. It is clean in DRC (KLayout and Magic) and matches its
-schematic in LVS. The drawn
-wiring is 0.084 ohm at pad, 0.067 ohm at vss, 0.674 ohm at zq and 0.539 ohm
-at vss_replica, as computed by the layout script.
+becat_array is drawn by one Magic Tcl script as a single band of poly
+stripes with the switch stacks at the band's edges: 2 um stripes for the
+base, the half-LSB element and the legs, 2.5 um stripes for both banks. Main
+and replica base units form one common-centroid group, the replica's bank
+and leg segments are interdigitated with their main counterparts, a dummy
+stripe ends the band at each side and a substrate ring surrounds it. The
+script reads each element's lengths, fingers and poly width from the
+schematic. It is 191.4 by 372.0 um, 0.0713 mm2 (signoff's figure
+becat_array.area_um2 = 71289, which counts the implant over the ring, in the
+sign-off run of revision bddb3dc), with 0.0286 mm2 of poly; of that height, a routing band of 28.4 um under the
+lower ring carries the gate nets to their pins, and a channel of 5.6 um at
+the right-hand side brings the upper edge's gate nets down to it. It is clean
+in DRC (KLayout and Magic) and matches its schematic in LVS. The drawn
+wiring is 0.074 ohm at pad, 0.053 ohm at vss, 0.593 ohm at zq and 0.427 ohm
+at vss_replica, as computed by the layout script with zq and vss_replica fed
+at their pins' end, so that the replica's wiring is 8.00 times the main
+network's on both sides.
+
+The array's pins, for the level above:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Pin
+     - Layer
+     - Position (um, from the array's lower left corner)
+   * - base, base, leg29 to leg0, bank5 to bank0, replica, trial5 to trial0
+     - metal2
+     - 45 slots along the lower edge, 0.3 um wide from y = 0 to 0.4, slot k
+       (0 to 44, in that order) centred at x = 11.74 + 3.68 k, a pitch that a
+       row of becat_driver cells (2.6 um wide) follows; the base net has two
+       slots for its two drivers
+   * - zq
+     - metal4
+     - left edge, x = 0 to 1, y = 345.06 to 357.87
+   * - vss_replica
+     - metal4
+     - left edge, x = 0 to 1, y = 358.32 to 369.94
+   * - pad
+     - metal4
+     - the plate over the stripes
+   * - vss
+     - metal5
+     - the plate over the whole array
+   * - vdd
+     - metal4
+     - the bar at the right-hand side of the stacks
 
 .. figure:: becat_array.png
 
@@ -799,7 +871,7 @@ rail and hvt pfets of 3 um under the vdd rail, 2.6 by 6.9 um, 18.1 um2
 net takes one.
 
 Each is clean in DRC (KLayout and Magic) and matches its schematic in LVS
-in the sign-off run of revision bb33ea9. A test on the reference's drawn
+in the sign-off run of revision bddb3dc. A test on the reference's drawn
 geometry and one on the comparator's check the centroids, the dummies, the
 tap strap and the mirrored pairs (``tests/layout``).
 
@@ -861,7 +933,7 @@ Integration notes
 - Hold recal low across traffic that cannot take an update, such as a
   burst, and whenever the update's spike would matter. An update moves the
   bank to code(n) of the new code in one step, and a step across a binary
-  boundary of the bank lies more than 5% off for up to 1.28 ns. Raise
+  boundary of the bank lies more than 5% off for up to 1.83 ns. Raise
   recal between bursts.
 - recal is a level, not a trigger. A pulse shorter than a clk period may
   not be seen at all, and a pulse that falls before the tenth rising edge
@@ -883,12 +955,13 @@ Integration notes
   0 of the extracted array), named by the
   plusarg ``+becat_parameters=FILE``. The file from the extracted array
   (``model_parameters.txt``) has no heads; ``model_parameters_silicon.txt``
-  holds the silicon estimate's schematic switch and heads.
+  holds the silicon estimate's drawn-diffusion switch and heads, and
+  ``model_parameters_pessimistic.txt`` its 0.29/W bound.
 
 Provenance
 ----------
 
-The figures come from the sign-off run of revision bb33ea9 unless a figure
+The figures come from the sign-off run of revision bddb3dc unless a figure
 names another run: the whole macro in ngspice at five corners with the
 array, drivers, reference and comparator as their extracted layouts, each drawn block's own configuration, and the
 model bench's own block runs at the same corners. The runs leave out the
@@ -898,9 +971,15 @@ following.
   and vss_replica is computed by the layout script from the drawn metal and
   cuts and put in series in every bench.
 - Neither the kit's resistor model nor the extraction has the poly contact
-  heads (30.4 ohm a 2 um head of five cuts at tt). Every group is drawn from
+  heads (30.4 ohm a 2 um head of five cuts at tt, 21.7 ohm a 2.5 um head of
+  seven). Every group is drawn from
   one segment length in the main network and the replica, so the heads add
   the same share to both; the silicon estimate gives their effect.
+- The macro's benches run the extracted array with each element's parallel
+  switch fingers merged into one kit device with mult and m
+  (``scripts/merge_parallel_devices.py``); the kit draws one mismatch sample
+  for them, with the spread of their mean. becat_array's own bench runs the
+  same netlist, and its LVS and extraction judge Magic's netlist.
 - Magic writes no source and drain resistance (nrd, nrs) for the extracted
   switches, so the kit's defaults apply. The model takes its element from
   the extracted array, the view that it is judged on.

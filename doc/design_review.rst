@@ -342,3 +342,99 @@ to the two modes, which this revision builds.
      - Row driver_edge of the becat_driver configuration: the drawn driver,
        extracted, into the heaviest gate nets of the extracted array, five
        corners.
+
+Review of the drawn core, the code range and the drawn macro
+------------------------------------------------------------
+
+These findings concern the revision with every analog block drawn and the
+plan's next two steps: a wider bank that keeps every code clear of the ends
+in both views, and the whole macro drawn as one cell. This revision builds
+the array's part of findings 32, 33, 36, 37 and 38; findings 34 and 35 and
+the macro's part of 32 belong to the drawn macro, and 39 to the pull-up
+legs, neither of which is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The macro's straight straps cannot reach the array's gate pins, 22
+       below, 14 above and 8 on the left; zq can be fed only at its strip's
+       left end, while its wiring figure assumed a feed at the middle.
+     - serious
+     - Every gate pin on one edge in one order at a driver pitch; zq and
+       vss_replica pins where the macro connects them, with their wiring
+       computed for those feed points.
+     - Built in the array: ``layout/becat_array.tcl`` brings all 45 gate
+       pins out on metal2 along the lower edge at 3.68 um (slot k at
+       x = 11.74 + 3.68 k um), in the order base, base, leg29 to leg0, bank5
+       to bank0, replica, trial5 to trial0, and puts the zq and vss_replica
+       pins on metal4 at the upper-left corner, their strips sized for that
+       end feed so that zq is 8.000 times pad and vss_replica 8.001 times
+       vss; becat_array's DRC and LVS. The macro's DRC, LVS and macro_r50
+       come with the drawn macro.
+   * - 33
+     - A base 1 mS weaker at an LSB of 0.22 mS gives N = 26.2, and the
+       lowest ff_cold sample falls below the 35 ohm window; the window has
+       a solution only for an LSB at least 1.24 times the old one.
+     - serious
+     - LSB 1.35 to 1.4 times; N near 29 stated with its arithmetic; row
+       code_window.
+     - Built: LSB 1.36 times (0.2346 mS at tt), both banks on 2.5 um poly,
+       N = 29 in ``rtl/becat_ctrl.sv`` with the window arithmetic. Row
+       code_window: the calibration bench's code within 9.7 to 51.7 at
+       every corner and sample (12 to 50 in the sign-off run of revision
+       bddb3dc); row every_setting.
+   * - 34
+     - The netlist named as the macro's LVS schematic holds ideal 15 fF
+       estimates and metal resistors of the wiring, which fail LVS.
+     - serious
+     - Bare netlists for both configurations, and a wrapper of estimates
+       and wiring for the benches.
+     - Not built yet; it comes with the drawn macro (signoff/pending).
+   * - 35
+     - Two neighbouring leg straps swapped, as the macro's planted fault,
+       change nothing that LVS or macro_r50 sees.
+     - serious
+     - The macro's fault changes what LVS compares, and is aimed at LVS.
+     - Not built yet; it comes with the drawn macro (signoff/pending).
+   * - 36
+     - The CI budget counted none of the new runs: about 175 CPU-minutes
+       against 150.
+     - serious
+     - Settings held for three cycles a setting; the macro's fault aimed at
+       LVS.
+     - Settings hold three cycles. The macro's benches run the extracted
+       array with each element's parallel fingers merged into one kit
+       device (``scripts/merge_parallel_devices.py``), the unscaled-code
+       fault is caught by logic_bench and the base-length fault by the
+       array's LVS, so that neither reruns a whole-macro bench. ``.ci/run`` on a
+       clean clone of revision bddb3dc took 1332 s of wall time and 123
+       CPU-minutes on eight cores, against 3313 s and 312 CPU-minutes before.
+   * - 37
+     - Quantisation was quoted at tt and at 35 ohm; the worst is 65 ohm at
+       ff_cold, ±1.7% at an LSB 1.4 times the old one.
+     - minor
+     - Budget corrected; every_setting about 2%.
+     - Row every_setting (settings bench, every corner): +1.54% at worst,
+       setting 4 at ff_hot, in the sign-off run of revision bddb3dc.
+   * - 38
+     - A weaker base lengthens each base unit, and the array grows to about
+       0.06 mm², over its 0.05 mm² budget.
+     - minor
+     - Array budget about 0.06 mm²; macro at most 0.12 mm².
+     - signoff's area figure becat_array.area_um2: 71289 um2, 0.0713 mm2,
+       over the 0.06 mm2 plan by the routing band and the channel that bring
+       every gate pin to one edge. The macro's 0.12 mm2 is judged with the
+       drawn macro.
+   * - 39
+     - The pull-up's overshoot current was taken without the source's
+       50 ohm: 2.4 to 5 mA, not 8 mA.
+     - minor
+     - Corrected in the plan.
+     - The pull-up legs' own review, when they are built.

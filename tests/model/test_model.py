@@ -460,14 +460,20 @@ class ScaledCode(unittest.TestCase):
             model.code_disagreements({0: 27, 1: 27}, {0: 27})
 
 
+def plot_datasheet():
+    """scripts/plot_datasheet.py as a module."""
+    specification = importlib.util.spec_from_file_location(
+        "plot_datasheet", os.path.join(ROOT, "scripts", "plot_datasheet.py"))
+    plot = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(plot)
+    return plot
+
+
 class SettingsFile(unittest.TestCase):
     # written by the bench, read by the datasheet script
 
     def test_round_trip(self):
-        specification = importlib.util.spec_from_file_location(
-            "plot_datasheet", os.path.join(ROOT, "scripts", "plot_datasheet.py"))
-        plot = importlib.util.module_from_spec(specification)
-        specification.loader.exec_module(plot)
+        plot = plot_datasheet()
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "model_settings.csv")
             model.write_settings_csv(path, {0: 10, 30: 0}, {0: 10, 30: 1}, {0: 65.41, 30: 33.92},
@@ -572,10 +578,7 @@ class SiliconFile(unittest.TestCase):
     # written by the bench for each switch view, read by the datasheet script
 
     def test_round_trip(self):
-        specification = importlib.util.spec_from_file_location(
-            "plot_datasheet", os.path.join(ROOT, "scripts", "plot_datasheet.py"))
-        plot = importlib.util.module_from_spec(specification)
-        specification.loader.exec_module(plot)
+        plot = plot_datasheet()
         codes = {setting: 30 for setting in range(31)}
         ohms = {setting: 65.0 - setting for setting in range(31)}
         errors = {setting: 0.25 * setting - 1.0 for setting in range(31)}

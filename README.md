@@ -21,55 +21,56 @@ Each leg places its poly resistor on the pad side of two stacked nfet_01v8 switc
 
 ## Results
 
-Figures from the sign-off run of revision bb33ea9 (`.ci/run` on a clean clone: `signoff run` on each of the five configurations in `signoff/`, SIGNOFF PASS on all five). The leg array, the drivers, the reference and the comparator are simulated as their extracted layouts (Magic, capacitance only), the array with its drawn wiring resistance in series at pad, zq, vss and vss_replica. The wires between blocks stay estimated loads of 15 fF. The logic is co-simulated RTL behind kit-cell buffers (calibration, settings and background), or its kit-cell netlist in transistors for power-down; signoff labels those rows "met on the schematic" because the kit cells have no extracted layout, and it notes no becat_ cell as simulated without its layout. Resistance is V/I at a pad voltage of 0.9 V. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high resistor and capacitor sets) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low sets).
+Figures from the sign-off run of revision bddb3dc (`.ci/run` on a clean clone: `signoff run` on each of the five configurations in `signoff/`, SIGNOFF PASS on all five). The leg array, the drivers, the reference and the comparator are simulated as their extracted layouts (Magic, capacitance only), the array with its drawn wiring resistance in series at pad, zq, vss and vss_replica. The macro's benches run the extracted array with each element's parallel switch fingers merged into one kit device (`scripts/merge_parallel_devices.py`), which the kit's mismatch model draws as the mean of the fingers. The wires between blocks stay estimated loads of 15 fF. The logic is co-simulated RTL behind kit-cell buffers (calibration, settings and background), or its kit-cell netlist in transistors for power-down; signoff labels those rows "met on the schematic" because the kit cells have no extracted layout, and it notes no becat_ cell as simulated without its layout. Resistance is V/I at a pad voltage of 0.9 V. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, high resistor and capacitor sets) and ff_cold and ff_hot (1.98 V, -40 and 85 C, low sets).
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
-| r50_typical | 47.5 to 52.5 ohm | 50.18 ohm | tt | every analog block extracted, whole macro | met |
-| r50_corners | 47.5 to 52.5 ohm | 50.23 ohm | ss_cold | every analog block extracted, whole macro | met |
-| r50_mismatch, 12 samples at 5 corners | 47.5 to 52.5 ohm | 50.75 ohm | ff_hot sample 1 | every analog block extracted, whole macro | met |
-| r50_stretch (3%) | 48.5 to 51.5 ohm | 50.75 ohm | ff_hot sample 1 | every analog block extracted, whole macro | met (stretch) |
-| array_r50, array alone, ideal decision, 12 samples at 5 corners | 47.5 to 52.5 ohm | 50.56 ohm | ff_hot sample 6 | extracted array | met |
-| small_signal_change, 0.2 to 0.9 V | at most 8% | 0.27% | ss_hot | extracted array and drivers | met |
-| code_final | at most 5 us | 1.20 us | ss_cold | every analog block extracted, logic co-simulated | met |
-| powerdown_current, clk running, recal low and high | at most 2 uA | 0.118 uA | ff_hot, recal high (0.11761 uA low) | every analog block extracted, logic as kit cells | met |
-| calibration_current | at most 5 mA | 1.83 mA | tt | every analog block extracted, whole macro | met |
+| r50_typical | 47.5 to 52.5 ohm | 49.92 ohm | tt | every analog block extracted, whole macro | met |
+| r50_corners | 47.5 to 52.5 ohm | 50.45 ohm | ff_cold | every analog block extracted, whole macro | met |
+| r50_mismatch, 12 samples at 5 corners | 47.5 to 52.5 ohm | 50.56 ohm | ss_cold sample 2 (least 49.55) | every analog block extracted, whole macro | met |
+| r50_stretch (3%) | 48.5 to 51.5 ohm | 50.56 ohm | ss_cold sample 2 | every analog block extracted, whole macro | met (stretch) |
+| array_r50, array alone, ideal decision, 12 samples at 5 corners | 47.5 to 52.5 ohm | 50.48 ohm | ff_cold sample 10 (least 49.55) | extracted array, parallel fingers merged | met |
+| small_signal_change, 0.2 to 0.9 V | at most 8% | 0.30% | ss_hot | extracted array and drivers | met |
+| code_final | at most 5 us | 1.20 us | ff_cold | every analog block extracted, logic co-simulated | met |
+| powerdown_current, clk running, recal low and high | at most 2 uA | 0.119 uA | ff_hot, recal low (0.1186 uA high) | every analog block extracted, logic as kit cells | met |
+| calibration_current | at most 5 mA | 1.82 mA | tt | every analog block extracted, whole macro | met |
 | overshoot_stress, 1.62 V | at most 1.98 V | 1.62 V | every corner | extracted array and drivers | met |
-| every_setting, settings 0 to 30 after one calibration | at most 5% | -3.07% | ff_cold, setting 30 | every analog block extracted, whole macro, logic co-simulated | met |
-| background_r50 | 47.5 to 52.5 ohm | 50.23 ohm | ss_cold | every analog block extracted, whole macro, logic co-simulated | met |
-| background_tracking, 432 ohm against 54 ohm | -5 to 5% | -1.85% | ff_cold | every analog block extracted, whole macro, logic co-simulated | met |
-| background_hold | at most 5% | 0.037% | tt | every analog block extracted, whole macro, logic co-simulated | met |
-| background_glitch, update across code 32 | at most 2 ns | 1.28 ns | ss_cold | every analog block extracted, whole macro, logic co-simulated | met |
-| model_agreement, 31 settings at code(n) | at most 1.5 ohm | 0.0093 ohm | ff_hot | model against extracted array | met |
+| every_setting, settings 0 to 30 after one calibration | at most 5% | +1.54% | ff_hot, setting 4 | every analog block extracted, whole macro, logic co-simulated | met |
+| code_window, calibrated code, 12 samples at 5 corners | 9.7 to 51.7 (0.3N + 1 to 0.3N + 43, N = 29) | 12 and 50 | ff_cold; ss_hot sample 12 | every analog block extracted, whole macro, logic co-simulated | met |
+| background_r50 | 47.5 to 52.5 ohm | 50.45 ohm | ff_cold | every analog block extracted, whole macro, logic co-simulated | met |
+| background_tracking, 432 ohm against 54 ohm | -5 to 5% | +0.84% | ff_cold | every analog block extracted, whole macro, logic co-simulated | met |
+| background_hold | at most 5% | 0.059% | ss_cold | every analog block extracted, whole macro, logic co-simulated | met |
+| background_glitch, update across code 32 | at most 2 ns | 1.83 ns | ss_cold | every analog block extracted, whole macro, logic co-simulated | met |
+| model_agreement, 31 settings at code(n) | at most 1.5 ohm | 0.0058 ohm | ff_hot | model against extracted array | met |
 | logic_bench | 0 failures | 0 in 95 cases (38761 checks) | one run | RTL inside the model | met |
 | logic_reset | 0 unknown outputs | 0 | one run | RTL, kit-cell netlist, model | met |
-| flow_setup_slack, slow and fast, 5% derate | at least 0 ns | 1.25 ns | slow | routed, stock flow | met |
-| flow_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.112 ns | fast | routed, stock flow | met |
+| flow_setup_slack, slow and fast, 5% derate | at least 0 ns | 1.32 ns | slow | routed, stock flow | met |
+| flow_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.129 ns | fast | routed, stock flow | met |
 | flow_violations | 0 | 0 | | routed, stock flow | met |
 | comparator_offset, 12 samples at 5 corners | -4.0 to 4.0 mV | -1.46 mV | ff_hot sample 6 | extracted comparator | met |
 | reference_tap, 12 samples at 5 corners | -0.15 to 0.15% | +0.062% | ff_hot sample 8 | extracted reference | met |
-| driver_edge, 5 corners | at most 10 ns | 3.06 ns | ss_cold | extracted driver into the extracted array | met |
+| driver_edge, 5 corners | at most 10 ns | 3.84 ns | ss_cold | extracted driver into the extracted array | met |
 | DRC (KLayout and Magic), LVS, extraction of becat_array, becat_reference, becat_comparator, becat_driver | clean | clean | | layout | met |
 
-model.error_ohm is 0.0024, 0.0028, 0.0055, 0.0011 and 0.0093 ohm at tt, ss_cold, ss_hot, ff_cold and ff_hot, with the main bank at code(n) of the calibrated code at every setting on both sides (N = 27.5, which the bench reads from becat_ctrl), and the model's code and code(n) equal the transistors' at all five corners. The model takes its element from leg 0 of the extracted array, the view that it is judged on. The model bench also prints a silicon estimate, which is not a row: the element from the leg schematic, whose switches carry xschem's source and drain resistance, and two contact heads of five cuts an element, with the real becat_ctrl, so at code(n) of its own code. It puts the calibrated code at 32, 45, 62, 7 and 20 (tt, ss_cold, ss_hot, ff_cold, ff_hot) and the worst setting at +7.52% at setting 30, ss_hot, where code(30) is held at 63; the ss_hot code, 62, is above 59, so the next revision of the array widens the bank (doc/datasheet.rst). The stock flow routes becat_ctrl on sky130hd in 117.2 by 117.2 um, in 620 s of wall time beside the run's other jobs.
+model.error_ohm is 0.0016, 0.0019, 0.0034, 0.0008 and 0.0058 ohm at tt, ss_cold, ss_hot, ff_cold and ff_hot, with the main bank at code(n) of the calibrated code at every setting on both sides (N = 29, which the bench reads from becat_ctrl), and the model's code and code(n) equal the transistors' at all five corners; the transistors' search decides on the comparator's offset and the reference's ratio from their block runs, as the model does. The model takes its element from leg 0 and its bank unit from bank bit 2 of the extracted array, the view that it is judged on. The model bench also prints a silicon estimate, which is not a row: two contact heads an element (five cuts in a 2 um head, seven in a 2.5 um one) and a switch fitted on the leg schematic with the drawn diffusion, nrd = nrs = 0.045, beside the pessimistic bound of xschem's 0.29/W, with the real becat_ctrl, so at code(n) of its own code. With the drawn diffusion it puts the calibrated code at 31, 40, 53, 13 and 22 (tt, ss_cold, ss_hot, ff_cold, ff_hot) and the worst setting at +1.64% (setting 2, ff_hot); with 0.29/W at 32, 41, 54, 14 and 23 and +1.70% (setting 30, ss_hot). Both views keep every code within 3 to 60. The stock flow routes becat_ctrl on sky130hd in 116.7 by 116.7 um (783 cells, 84 flip-flops), in 420 s of wall time beside the run's other jobs.
 
-The settings bench calibrates the whole macro once and steps through settings 0 to 30 with clk running and recal low; every_setting is its worst V/I error against 65 - n ohm at each corner, +0.53% at setting 0 (tt), +0.84% at 6 (ss_cold), +2.28% at 30 (ss_hot), -3.07% at 30 (ff_cold) and +1.01% at 0 (ff_hot). The background bench raises recal after the wake-up calibration and restarts each background calibration by dropping recal for three cycles (the 1024-cycle period is checked on the model in the logic bench); it reads r50 after an update at unchanged conditions, tracks a step of the external resistor to 432 ohm, and measures the spike of an update that carries the code across 32 at tt; with the logic co-simulated the spike is 0.38, 1.28, 0.035, 0 and 0.049 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot. With the logic as its kit-cell netlist in transistors at tt (`make background-netlist`) the background calibration runs out of step, 16 cycles instead of 10, so that view has no figure; the item stands in signoff/pending after three attempts. With recal high the macro draws 21.6 uA on average at tt, one background calibration every 1024 cycles.
+The settings bench calibrates the whole macro once and steps through settings 0 to 30, three cycles each, with clk running and recal low; every_setting is its worst V/I error against 65 - n ohm at each corner, -0.16% at setting 18 (tt), -0.63% at 4 (ss_cold), +0.84% at 0 (ss_hot), +1.53% at 7 (ff_cold) and +1.54% at 4 (ff_hot); no setting's code(n) reaches 0 or 63. The background bench raises recal after the wake-up calibration and restarts each background calibration by dropping recal for three cycles (the 1024-cycle period is checked on the model in the logic bench); it reads r50 after an update at unchanged conditions, tracks a step of the external resistor to 432 ohm, and measures the spike of an update that carries the code across 32 at tt; with the logic co-simulated the spike is 0.81, 1.83, 0.038, 0.016 and 0.005 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot. With the logic as its kit-cell netlist in transistors at tt (`make background-netlist`) the background calibration ran out of step on revision bb33ea9, 16 cycles instead of 10, so that view has no figure; the item stands in signoff/pending after three attempts, and it was not run again on this revision (its transient was started and stopped after 8 minutes at 0.55 of 3.5 us). With recal high the macro draws 21.5 uA on average at tt, one background calibration every 1024 cycles.
 
-The nine planted faults are each caught in that run: the bank update loading the unscaled code by every_setting (8.22% at ff_cold and 6.50% at ss_hot), background calibrations started every 1023 cycles instead of 1024 by logic_bench (92 failures), the main base units drawn at the bank unit's length by model_agreement (2.94 ohm at ff_cold, 1.88 to 2.94 ohm at the five corners, all outside), range_error tested on the trial code by logic_bench (73 failures), the upper gates on a code net by overshoot_stress (2.24 V at ss_hot), the pad label on a zq riser by becat_array's LVS, the reference's upper segments drawn side by side by its geometry test ("upper and lower centroids"), the comparator's right-hand dummy left out by its geometry test ("no dummy at the right end"), and the driver's pull-ups drawn as standard-threshold pfets by becat_driver's LVS.
+The nine planted faults are each caught in that run: the bank update loading the unscaled code by logic_bench (623 failures of its code(n) checks), background calibrations started every 1023 cycles instead of 1024 by logic_bench (92 failures), the main base units drawn at the bank unit's length by becat_array's LVS, which compares resistor lengths (72.78 um in the schematic, 51.02 um drawn), range_error tested on the trial code by logic_bench (7 failures), the upper gates on a code net by overshoot_stress (2.24 V at ss_hot), the pad label on a zq riser by becat_array's LVS ("the ports pad and zq are shorted"), the reference's upper segments drawn side by side by its geometry test ("upper and lower centroids"), the comparator's right-hand dummy left out by its geometry test ("no dummy at the right end"), and the driver's pull-ups drawn as standard-threshold pfets by becat_driver's LVS. No fault reruns a whole-macro transient.
 
-The drawn array is 175 by 274 um, 0.0480 mm2 (signoff's figure becat_array.area_um2 = 48010), of which 0.0258 mm2 is poly. Its wiring, computed by the layout script from the drawn metal and cuts, is 0.084 ohm at pad, 0.067 ohm at vss, 0.674 ohm at zq and 0.539 ohm at vss_replica. becat_reference is 9697 um2, becat_comparator 2638 um2 and becat_driver 18.1 um2 (signoff's area figures).
+The drawn array is 191.4 by 372.0 um, 0.0713 mm2 (signoff's figure becat_array.area_um2 = 71289), of which 0.0286 mm2 is poly, against about 0.06 mm2 planned: a routing band of 28.4 um under the lower edge takes every gate net to its pin, and a channel of 5.6 um at the right brings the upper edge's nets down to it. Its 45 gate pins leave on metal2 along the lower edge at a pitch of 3.68 um (slot k at x = 11.74 + 3.68 k um), in the order base, base, leg29 to leg0, bank5 to bank0, replica, trial5 to trial0; zq and vss_replica have metal4 pins at the upper-left corner. Its wiring, computed by the layout script from the drawn metal and cuts with zq and vss_replica fed from those pins, is 0.074 ohm at pad, 0.053 ohm at vss, 0.593 ohm at zq and 0.427 ohm at vss_replica (8.00 times pad and vss). becat_reference is 9697 um2, becat_comparator 2638 um2 and becat_driver 18.1 um2 (signoff's area figures).
 
-The calibration bench found these codes (nominal 27 of 63 at tt) and printed these figures:
+The bank LSB is 0.2346 mS at tt, 1.36 times the signed-off array's, with both banks on 2.5 um poly (bank unit 51.02 um, 16 fingers) and a weaker base (16 units of 72.78 um, 9 fingers), so that N = 29. The calibration bench found these codes (nominal 29 of 63 at tt), every one within code_window's 9.7 to 51.7, and printed these figures:
 
 | Corner | Code | Search trace | r50 (ohm) | Code final (us) | Calibration current (mA) | Codes over 12 samples | r50 over 12 samples (ohm) |
 |---|---|---|---|---|---|---|---|
-| tt | 27 | 32 16 24 28 26 27 | 50.18 | 1.10 | 1.83 | 26 to 27 | 50.08 to 50.70 |
-| ss_cold | 38 | 32 48 40 36 38 39 38 | 50.23 | 1.20 | 1.62 | 38 to 39 | 49.70 to 50.29 |
-| ss_hot | 55 | 32 48 56 52 54 55 | 50.16 | 1.10 | 1.56 | 54 to 56 | 49.72 to 50.57 |
-| ff_cold | 5 | 32 16 8 4 6 5 | 50.15 | 1.10 | 2.15 | 4 to 5 | 50.01 to 50.73 |
-| ff_hot | 17 | 32 16 24 20 18 17 | 50.21 | 1.10 | 2.09 | 16 to 17 | 50.10 to 50.75 |
+| tt | 29 | 32 16 24 28 30 29 | 49.92 | 1.10 | 1.82 | 28 to 29 | 49.80 to 50.53 |
+| ss_cold | 37 | 32 48 40 36 38 37 | 49.98 | 1.10 | 1.62 | 36 to 37 | 49.85 to 50.56 |
+| ss_hot | 49 | 32 48 56 52 50 49 | 50.18 | 1.10 | 1.57 | 49 to 50 | 49.55 to 50.24 |
+| ff_cold | 12 | 32 16 8 12 14 13 12 | 50.45 | 1.20 | 2.14 | 12 to 13 | 49.71 to 50.55 |
+| ff_hot | 21 | 32 16 24 20 22 21 | 50.39 | 1.10 | 2.07 | 21 to 22 | 49.58 to 50.47 |
 
-The replica bank's bits, run as a block on the schematic at ss_cold (`make replica-bit-weights`), weigh 1, 1.962, 3.924, 7.749, 15.50 and 30.98 times bit 0. Against the main bank's bits over 8, bits 0 to 2 read 3.2, 1.3 and 1.3% strong, because their single and double fingers cannot take the ideal 3/8, 3/4 and 3/2; bits 3 to 5 agree within 0.02%.
+The replica bank's bits, run as a block on the schematic at ss_cold (`make replica-bit-weights`, on revision bddb3dc), weigh 1, 1.949, 3.897, 7.793, 15.58 and 31.16 times bit 0. Against the main bank's bits over 8, bit 0 reads 2.65% strong, because its single finger cannot take the ideal half finger; bits 1 to 5 agree within 0.02%.
 
 The overshoot bench also drives the pad to -0.4 V with vdd at 1.98 V. No row judges that case: the largest switch voltage is 2.38 V, above 1.98 V, so the pad's own clamp must keep the pad above vdd - 1.98 V, the undershoot limit that the datasheet states. Every block's shortest bench was also run at the six crossings of process against the passive sets and of temperature against supply (`make crossings`); doc/crossings.rst lists the figures and the revision of each run.
 
@@ -82,7 +83,7 @@ make calibration   # wake-up calibration at typical: prints the code, its search
 make check         # builds everything, runs the unit tests, then signoff run on each configuration
 ```
 
-The project needs the tool `signoff`, which is the project's sign-off: `make check` runs `signoff run` on every configuration in `signoff/`. Its last line is the verdict, and only SIGNOFF PASS is signed off. This revision ends SIGNOFF PASS on all five. Anything not met or not built is listed in `signoff/pending`, which CI prints; it holds the drawn macro's rows, which come with its layout, and the update crossing on the kit-cell netlist in transistors, which runs out of step. On a clean clone on an eight-core machine, `.ci/run` took 3313 s of wall time and 312 minutes of CPU (user 305.8 and system 5.8).
+The project needs the tool `signoff`, which is the project's sign-off: `make check` runs `signoff run` on every configuration in `signoff/`. Its last line is the verdict, and only SIGNOFF PASS is signed off. This revision ends SIGNOFF PASS on all five. Anything not met or not built is listed in `signoff/pending`, which CI prints; it holds the drawn macro's rows, which come with its layout, and the update crossing on the kit-cell netlist in transistors, which runs out of step. On a clean clone on an eight-core machine, `.ci/run` took 1332 s of wall time and 123 minutes of CPU (user 7246 s and system 130 s) at revision bddb3dc.
 
 One bench runs alone at one corner with `signoff sim signoff/becat.toml BENCH --corner tt --samples 0`, for example the settings and background benches (`settings`, `background`). The update crossing with the logic as its kit-cell netlist in transistors runs with `make background-netlist`.
 
