@@ -40,8 +40,8 @@ test: build
 # serial steps, so the drawn blocks' runs go one after another beside it.
 # Every run goes on after another has failed; each log is printed whole.
 # The macro's run takes five cores and the blocks' runs two, seven in all:
-# whole-macro runs are bound by memory, and ten of them on eight cores took
-# 1.7 times the CPU time of one run alone.
+# whole-macro runs are bound by memory, and eight calibration runs side by
+# side took 1.3 times the CPU time each of four.
 BLOCK_CONFIGURATIONS := $(filter-out signoff/becat.toml,$(CONFIGURATIONS))
 
 check: test

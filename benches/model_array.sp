@@ -59,8 +59,7 @@ xarray pad_array zq_array base leg29 leg28 leg27 leg26 leg25 leg24 leg23 leg22 l
 + bank5 bank4 bank3 bank2 bank1 bank0 replica trial5 trial4 trial3 trial2 trial1 trial0 vdd vss_array
 + vss_replica_array becat_array
 
-* the extracted array's switch fingers, some 1400, solve several times faster
-* with klu
+* the extracted array's switch devices solve several times faster with klu
 .option klu
 
 * measurements: the search as benches/array.sp makes it, with the decision

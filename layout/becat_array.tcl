@@ -504,8 +504,6 @@ proc line_of {group net} {
 }
 
 # one column of a poly stripe: body from y_body to y_body+length, heads at both ends
-# every head holds the 2 um head's five cuts, so that heads are alike in
-# both widths and the model's one head figure holds
 # head contact row across the stripe, 0.08 um inside each side: five cuts
 # in a 2 um head, seven in a 2.5 um one
 proc head_row {width} { return [expr {$width - 0.16}] }

@@ -64,7 +64,7 @@ def merge(text):
     out = []
     groups = {}
     inside = False
-    before = 0
+    before = after = 0
     for number, line in logical_lines(text):
         lowered = line.lower()
         if lowered.startswith(".subckt"):
@@ -86,6 +86,7 @@ def merge(text):
                         sums[SWAPPED[key] if flipped else key] += parameters[key]
                 areas = " ".join(f"{key}={sums[key] / k:.6g}" for key in AREAS)
                 out.append(f"{name} {drain} {gate} {source} {bulk} {model} {areas} w={w:g} l={l:g} mult={k} m={k}")
+            after += len(groups)
             inside = False
             out.append(line)
             continue
@@ -105,13 +106,7 @@ def merge(text):
         raise MergeError("the netlist ends inside a subcircuit")
     if before == 0:
         raise MergeError("no kit MOSFET in the netlist")
-    after = sum(1 for line in out if (device := parse_merged(line)) is not None)
     return "\n".join(out) + "\n", (before, after)
-
-
-def parse_merged(line):
-    words = line.split()
-    return words if len(words) >= 6 and words[0][:1] in "Xx" and words[5] in KIT_MOSFETS else None
 
 
 def main(argv=None):
