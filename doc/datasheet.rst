@@ -234,8 +234,8 @@ corner.
      - 0.119 uA
      - ff_hot, recal low (0.1186 uA high)
      - every analog block extracted, logic as kit cells
-   * - supply current during calibration, terminated load excluded
-       (calibration_current)
+   * - supply current during calibration, mean from pd's release to
+       ready, terminated load excluded (calibration_current)
      - at most 5 mA
      - 1.82 mA
      - tt
@@ -355,7 +355,7 @@ under mismatch these code and r50 ranges over the 12 samples:
      - Search trace
      - r50 (ohm)
      - Code final (us)
-     - Current (mA)
+     - Current, mean from pd's release to ready (mA)
      - Codes over 12 samples
      - r50 over 12 samples (ohm)
    * - tt
@@ -712,10 +712,11 @@ supply current from one background calibration's start edge to the last
 three idle cycles before recal falls, which holds the calibration and the
 supply's recovery after it, and the idle current over those three cycles,
 and weights them by their share of 1024 cycles: 21.5 uA on average at tt
-and 25.3 uA at ff_cold (2.19 mA during a calibration and 0.074 uA between
-calibrations at tt). With recal low after ready the core clock is stopped,
-and only the synchronisers and, at a setting change, the gate registers are
-clocked.
+and 25.3 uA at ff_cold. At tt the mean over the ten cycles from a
+background calibration's start edge is 2.19 mA, and the idle current
+between calibrations 0.074 uA. With recal low after ready the core clock is
+stopped, and only the synchronisers and, at a setting change, the gate
+registers are clocked.
 
 At an update the bank's bits change on one edge of the gate
 clock, each from its own flip-flop through its own driver. A step across a
@@ -911,7 +912,9 @@ gates are low and an off leg's upper device carries the whole pad voltage.
 The termination is calibrated against the external resistor's value and
 tracks temperature and supply only through recalibration: at the next
 release of pd, or in the background while recal is high, one update every
-1024 clk cycles (102.4 us at 10 MHz).
+1024 clk cycles (102.4 us at 10 MHz). The calibrated code does not follow
+temperature or supply, so the 5% holds only near the conditions of the last
+calibration. Keep recal high, or cycle pd, while the temperature can move.
 
 Integration notes
 -----------------

@@ -438,3 +438,10 @@ legs, neither of which is built yet.
      - minor
      - Corrected in the plan.
      - The pull-up legs' own review, when they are built.
+   * - 40
+     - The calibration current named no averaging window, and a held code
+       leaves 5% as the temperature moves, which Limits of use omitted.
+     - minor
+     - Window and limit stated.
+     - Datasheet: row calibration_current, calibration and background
+       figures, Limits of use.

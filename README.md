@@ -33,7 +33,7 @@ Figures from the sign-off run of revision bddb3dc (`.ci/run` on a clean clone: `
 | small_signal_change, 0.2 to 0.9 V | at most 8% | 0.30% | ss_hot | extracted array and drivers | met |
 | code_final | at most 5 us | 1.20 us | ff_cold | every analog block extracted, logic co-simulated | met |
 | powerdown_current, clk running, recal low and high | at most 2 uA | 0.119 uA | ff_hot, recal low (0.1186 uA high) | every analog block extracted, logic as kit cells | met |
-| calibration_current | at most 5 mA | 1.82 mA | tt | every analog block extracted, whole macro | met |
+| calibration_current, mean from pd's release to ready | at most 5 mA | 1.82 mA | tt | every analog block extracted, whole macro | met |
 | overshoot_stress, 1.62 V | at most 1.98 V | 1.62 V | every corner | extracted array and drivers | met |
 | every_setting, settings 0 to 30 after one calibration | at most 5% | +1.54% | ff_hot, setting 4 | every analog block extracted, whole macro, logic co-simulated | met |
 | code_window, calibrated code, 12 samples at 5 corners | 9.7 to 51.7 (0.3N + 1 to 0.3N + 43, N = 29) | 12 and 50 | ff_cold; ss_hot sample 12 | every analog block extracted, whole macro, logic co-simulated | met |
@@ -62,7 +62,7 @@ The drawn array is 191.4 by 372.0 um, 0.0713 mm2 (signoff's figure becat_array.a
 
 The bank LSB is 0.2346 mS at tt, 1.36 times the signed-off array's, with both banks on 2.5 um poly (bank unit 51.02 um, 16 fingers) and a weaker base (16 units of 72.78 um, 9 fingers), so that N = 29. The calibration bench found these codes (nominal 29 of 63 at tt), every one within code_window's 9.7 to 51.7, and printed these figures:
 
-| Corner | Code | Search trace | r50 (ohm) | Code final (us) | Calibration current (mA) | Codes over 12 samples | r50 over 12 samples (ohm) |
+| Corner | Code | Search trace | r50 (ohm) | Code final (us) | Calibration current, mean from pd's release to ready (mA) | Codes over 12 samples | r50 over 12 samples (ohm) |
 |---|---|---|---|---|---|---|---|
 | tt | 29 | 32 16 24 28 30 29 | 49.92 | 1.10 | 1.82 | 28 to 29 | 49.80 to 50.53 |
 | ss_cold | 37 | 32 48 40 36 38 37 | 49.98 | 1.10 | 1.62 | 36 to 37 | 49.85 to 50.56 |
